@@ -1,0 +1,243 @@
+testmode: DAC-force flip points against normal transitions for three codes
+
+* includes
+.include ../cells/necsar.spice
+.include adc_fixture.spice
+
+* parameters
+.param tclk={1/fclk}
+.csparam tclk_c={tclk}
+.csparam vdd_c={vdd}
+.csparam vcm_c={vcm}
+
+* Start is high for one cycle in 13, so each frame has its result read half a
+* cycle after its own edge 12, before the next frame samples. The control
+* block stops there and sets the next frame's input, test_en and force_code.
+vstart start_src 0 pulse(0 {vdd} {2*tclk} 1n 1n {tclk-1n} {13*tclk})
+vinp vinp_src 0 pwl(0 {vcm})
+vinn vinn_src 0 pwl(0 {vcm})
+vtest test_src 0 pwl(0 0)
+vfc0 fc0_src 0 pwl(0 0)
+vfc1 fc1_src 0 pwl(0 0)
+vfc2 fc2_src 0 pwl(0 0)
+vfc3 fc3_src 0 pwl(0 0)
+vfc4 fc4_src 0 pwl(0 0)
+vfc5 fc5_src 0 pwl(0 0)
+vfc6 fc6_src 0 pwl(0 0)
+vfc7 fc7_src 0 pwl(0 0)
+vfc8 fc8_src 0 pwl(0 0)
+vfc9 fc9_src 0 pwl(0 0)
+
+* probes
+.save v(done) v(cmp_out) v(code0) v(code1) v(code2) v(code3) v(code4)
++ v(code5) v(code6) v(code7) v(code8) v(code9)
+
+* control
+.control
+set num_threads=1
+let tclk = tclk_c
+let vhalf = vdd_c/2
+let vcm = vcm_c
+let lsb = 1.6/1024
+let codes = vector(3)
+let codes[0] = 257
+let codes[1] = 512
+let codes[2] = 767
+
+* Per code K, 13 frames: one conversion at the ideal point sets a 4 LSB
+* bracket, two conversions check its ends, four bisect the transition, then
+* the same with forced frames on cmp_out.
+let frames = 39
+let misses = 0
+let worst = 0
+let vin_old = 0
+let test_old = 0
+let fc0_old = 0
+let fc1_old = 0
+let fc2_old = 0
+let fc3_old = 0
+let fc4_old = 0
+let fc5_old = 0
+let fc6_old = 0
+let fc7_old = 0
+let fc8_old = 0
+let fc9_old = 0
+let lo = 0
+let hi = 0
+let nlo = 0
+let nhi = 0
+let flo = 0
+let fhi = 0
+
+let frame = 0
+while frame < frames
+  let kidx = floor(frame/13)
+  let step = frame - 13*kidx
+  let K = codes[kidx]
+
+  * this frame's input and mode
+  let mode = 0
+  if step >= 7
+    let mode = 1
+  end
+  let vin = (K - 512)*lsb
+  if step = 1 | step = 7
+    let vin = lo
+  end
+  if step = 2 | step = 8
+    let vin = hi
+  end
+  if step >= 3 & step <= 6
+    let vin = (nlo + nhi)/2
+  end
+  if step >= 9
+    let vin = (flo + fhi)/2
+  end
+
+  * apply it half a cycle before the frame's edge 0
+  let tnow = 2*tclk + 13*tclk*frame
+  let tedge = tnow + 1n
+  if frame > 0
+    let vp_old = vcm + vin_old/2
+    let vn_old = vcm - vin_old/2
+  else
+    let vp_old = vcm
+    let vn_old = vcm
+  end
+  let vp = vcm + vin/2
+  let vn = vcm - vin/2
+  alter @vinp[pwl] = [ $&tnow $&vp_old $&tedge $&vp ]
+  alter @vinn[pwl] = [ $&tnow $&vn_old $&tedge $&vn ]
+  let level = mode*vdd_c
+  alter @vtest[pwl] = [ $&tnow $&test_old $&tedge $&level ]
+  let test_old = level
+  let level = floor(K/1) - 2*floor(K/2)
+  alter @vfc0[pwl] = [ $&tnow $&fc0_old $&tedge $&level ]
+  let fc0_old = level
+  let level = floor(K/2) - 2*floor(K/4)
+  alter @vfc1[pwl] = [ $&tnow $&fc1_old $&tedge $&level ]
+  let fc1_old = level
+  let level = floor(K/4) - 2*floor(K/8)
+  alter @vfc2[pwl] = [ $&tnow $&fc2_old $&tedge $&level ]
+  let fc2_old = level
+  let level = floor(K/8) - 2*floor(K/16)
+  alter @vfc3[pwl] = [ $&tnow $&fc3_old $&tedge $&level ]
+  let fc3_old = level
+  let level = floor(K/16) - 2*floor(K/32)
+  alter @vfc4[pwl] = [ $&tnow $&fc4_old $&tedge $&level ]
+  let fc4_old = level
+  let level = floor(K/32) - 2*floor(K/64)
+  alter @vfc5[pwl] = [ $&tnow $&fc5_old $&tedge $&level ]
+  let fc5_old = level
+  let level = floor(K/64) - 2*floor(K/128)
+  alter @vfc6[pwl] = [ $&tnow $&fc6_old $&tedge $&level ]
+  let fc6_old = level
+  let level = floor(K/128) - 2*floor(K/256)
+  alter @vfc7[pwl] = [ $&tnow $&fc7_old $&tedge $&level ]
+  let fc7_old = level
+  let level = floor(K/256) - 2*floor(K/512)
+  alter @vfc8[pwl] = [ $&tnow $&fc8_old $&tedge $&level ]
+  let fc8_old = level
+  let level = floor(K/512) - 2*floor(K/1024)
+  alter @vfc9[pwl] = [ $&tnow $&fc9_old $&tedge $&level ]
+  let fc9_old = level
+  let vin_old = vin
+
+  * run to half a cycle after the frame's edge 12
+  let tread = 2.5*tclk + 13*tclk*frame + 12.4*tclk
+  let tstop = 2.5*tclk + 13*tclk*frame + 12.5*tclk
+  stop when time = $&tstop
+  if frame = 0
+    let tend = 2.5*tclk + 13*tclk*frames + tclk
+    tran 1n $&tend
+  else
+    resume
+  end
+
+  * done must have strobed, then read code and cmp_out
+  let tfrom = tread - tclk
+  meas tran strobe max v(done) from=$&tfrom to=$&tread
+  if strobe < vhalf
+    echo "testmode: no done strobe in frame $&frame"
+    quit 1
+  end
+  let code = 0
+  let bit = 9
+  while bit >= 0
+    meas tran level find v(code$&bit) at=$&tread
+    if level > vhalf
+      let code = code + 2^bit
+    end
+    let bit = bit - 1
+  end
+  meas tran flip find v(cmp_out) at=$&tread
+  let flipped = 0
+  if flip > vhalf
+    let flipped = 1
+  end
+
+  * bracket from the first conversion
+  if step = 0
+    let lo = vin + (K - code - 2.5)*lsb
+    let hi = vin + (K - code + 1.5)*lsb
+    let nlo = lo
+    let nhi = hi
+    let flo = lo
+    let fhi = hi
+    let bracket_lo = lo*1e3
+    let bracket_hi = hi*1e3
+    echo "bracket_lo_mv_$&K = $&bracket_lo"
+    echo "bracket_hi_mv_$&K = $&bracket_hi"
+  end
+
+  * the bracket's ends must straddle both transitions
+  if step = 1 & code >= K
+    let misses = misses + 1
+  end
+  if step = 2 & code < K
+    let misses = misses + 1
+  end
+  if step = 7 & flipped = 1
+    let misses = misses + 1
+  end
+  if step = 8 & flipped = 0
+    let misses = misses + 1
+  end
+
+  * bisection steps
+  if step >= 3 & step <= 6
+    if code >= K
+      let nhi = vin
+    else
+      let nlo = vin
+    end
+  end
+  if step >= 9
+    if flipped = 1
+      let fhi = vin
+    else
+      let flo = vin
+    end
+  end
+
+  * result for this code
+  if step = 12
+    let normal = (nlo + nhi)/2
+    let forced = (flo + fhi)/2
+    let error = abs(forced - normal)/lsb
+    if error > worst
+      let worst = error
+    end
+    let normal_mv = normal*1e3
+    let forced_mv = forced*1e3
+    echo "transition_mv_$&K = $&normal_mv"
+    echo "flip_mv_$&K = $&forced_mv"
+  end
+
+  let frame = frame + 1
+end
+
+echo "bracket_misses = $&misses"
+echo "error_lsb = $&worst"
+.endc
+.end

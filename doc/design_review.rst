@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by hand arithmetic on
+the kit's model cards and no simulation. Each finding below names the case
+that breaks the plan, how bad it is, what was changed, and the run or test
+that now covers it. A later read of the plan added G1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - A preamp with standard-Vt PMOS diode loads at ss_cold puts its output
+       common mode below the input pair's sources, so the pair and tail
+       leave saturation and the gain falls towards 1.7.
+     - LVT diode loads of L at least 1 um, LVT input pair in weak inversion
+       with W/L of 50 or more, gain of at least 4.
+     - The noise bench prints gain, output common mode and the pair's
+       Vds - Vdsat at every corner; preamp_noise and comparator_offset rows;
+       the operating point at ss_cold and ff_hot in the run record.
+   * - R2
+     - high
+     - A StrongARM with a standard-Vt NMOS input pair at ss_cold sits below
+       threshold at the preamp's 0.5 V to 0.7 V output, so a decision takes
+       tens of ns or more and the SR latch keeps a stale bit.
+     - PMOS LVT input pair, NMOS reset to ground, NOR SR latch.
+     - decision_time row at ss_cold; the decision bench prints the latch
+       pair's overdrive at every corner.
+   * - R3
+     - high
+     - A standard-Vt transmission gate at ss_cold with 0.9 V on the pin is
+       off on both sides (about 130 kOhm), so tracking leaves about 3 LSB.
+     - LVT gate sized at ss_cold mid-range for 1 kOhm or less from 0.5 V to
+       1.3 V.
+     - tgate_ron bench at every corner, recorded; adc_linearity at ss_cold.
+   * - R4
+     - high
+     - Registering d0 and strobing done at the next frame's edge 0 gave a
+       first done with no conversion behind it, lost the code of a lone
+       one-cycle start and never strobed a single test frame.
+     - A frame ends at its own edge 12 whatever start does, edge 12 doubles
+       as the next edge 0, done strobes only for completed frames and reset
+       aborts without a strobe.
+     - Icarus logic test (isolated frame, back-to-back frames, reset at
+       edges 1 to 11, test_en toggled each frame); convert8 pairs each code
+       with its strobe and fails on a missing one.
+   * - R5
+     - medium
+     - The kit's geometry factor on nfet_01v8 mismatch and the unbudgeted
+       cross-coupled pairs put a latch sized from the bare coefficient at
+       5.9 mV of offset.
+     - PMOS latch pair with WL of at least 2.4 um2, cross-coupled pairs in
+       the budget, 4.1 mV in total.
+     - comparator_offset row at -40 C and 85 C with 30 fixed seeds.
+   * - R6
+     - medium
+     - Integrating the input-referred noise density to 10 GHz reads about
+       835 uV for a preamp that meets 300 uV, because the density stays flat
+       past the output pole.
+     - The figure is the integrated output noise divided by the 1 kHz gain,
+       from one .noise run.
+     - tests/noise.test: a resistor into 50 fF gives 288 uV at 300 K for
+       two resistors, and a gain of 2 halves the figure.
+   * - R7
+     - medium
+     - The top-plate parasitic attenuates the DAC steps but not the input.
+       At 5 % the converter saturates from 0.748 V and the code 767
+       transition moves 16 LSB, outside a bracket set around the ideal point.
+     - Cp held to 3 % per side, full scale stated as 1.6 a Vpp, benches and
+       model use the measured gain.
+     - adc_gain row on the convert8 slope; testmode fails on a transition
+       outside its bracket.
+   * - R8
+     - medium
+     - Rerunning the transient for every bisection step of testmode costs
+       about 38 CPU-minutes a corner.
+     - One transient a corner with stop, alter and resume, brackets from one
+       conversion, 1/4 LSB resolution.
+     - testmode CPU time in the run record.
+   * - R9
+     - medium
+     - The whole sign-off run was estimated at 220 CPU-minutes.
+     - Planted faults aim at the short benches, and the whole converter is
+       held to 20 CPU-seconds per simulated us.
+     - CPU seconds of each bench from the first full run, in the run record.
+   * - G1
+     - high
+     - No row held the converter's gain. With Cp at 8 % full scale falls to
+       1.48 Vpp, yet the fitted line accepts any slope, and eight identical
+       codes fit a flat line with inl_lsb = 0.
+     - The linearity script refuses a slope that is not positive, and the
+       adc_gain row holds the fitted slope between 1.00 and 1.03 codes per
+       1.5625 mV, with 0.005 either side for quantisation.
+     - tests/inl.test (flat and falling lines fail, a 1/0.97 slope reads
+       back); adc_gain row at every corner.
