@@ -94,16 +94,17 @@ while frame < frames
     let vin = (flo + fhi)/2
   end
 
-  * apply it half a cycle before the frame's edge 0
-  let tnow = 2*tclk + 13*tclk*frame
-  let tedge = tnow + 1n
+  * apply it half a cycle before the frame's edge 0, from where the run stopped
   if frame > 0
+    let tnow = time[length(time) - 1]
     let vp_old = vcm + vin_old/2
     let vn_old = vcm - vin_old/2
   else
+    let tnow = 2*tclk
     let vp_old = vcm
     let vn_old = vcm
   end
+  let tedge = tnow + 1n
   let vp = vcm + vin/2
   let vn = vcm - vin/2
   alter @vinp[pwl] = [ $&tnow $&vp_old $&tedge $&vp ]
@@ -143,10 +144,13 @@ while frame < frames
   let fc9_old = level
   let vin_old = vin
 
-  * run to half a cycle after the frame's edge 12
+  * Run to half a cycle after the frame's edge 12. A stop at an exact time
+  * can be stepped over, so the run stops at the first point past it and the
+  * old condition is deleted first.
   let tread = 2.5*tclk + 13*tclk*frame + 12.4*tclk
   let tstop = 2.5*tclk + 13*tclk*frame + 12.5*tclk
-  stop when time = $&tstop
+  delete all
+  stop when time > $&tstop
   if frame = 0
     let tend = 2.5*tclk + 13*tclk*frames + tclk
     tran 1n $&tend

@@ -58,7 +58,8 @@ that now covers it. A later read of the plan added G1.
        5.9 mV of offset.
      - PMOS latch pair with WL of at least 2.4 um2, cross-coupled pairs in
        the budget, 4.1 mV in total.
-     - comparator_offset row at -40 C and 85 C with 30 fixed seeds.
+     - comparator_offset row at -40 C and 85 C with 30 fixed seeds. The
+       latch-only mismatch run is not run yet and stays on the pending list.
    * - R6
      - medium
      - Integrating the input-referred noise density to 10 GHz reads about
@@ -75,8 +76,10 @@ that now covers it. A later read of the plan added G1.
        transition moves 16 LSB, outside a bracket set around the ideal point.
      - Cp held to 3 % per side, full scale stated as 1.6 a Vpp, benches and
        model use the measured gain.
-     - adc_gain row on the convert8 slope; testmode fails on a transition
-       outside its bracket.
+     - adc_gain row on the convert8 slope; testmode_brackets row on bracket
+       ends that miss a transition. The full-scale run at ff_hot (plus and
+       minus 0.78 V and 0.80 V) is not written yet and stays on the pending
+       list.
    * - R8
      - medium
      - Rerunning the transient for every bisection step of testmode costs

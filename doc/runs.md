@@ -1,0 +1,79 @@
+# Recorded runs
+
+Every figure here is from the schematic (junction areas and estimated wire loads, no extracted layout), printed by `signoff sim signoff/necsar.toml BENCH --corner C --out DIR` unless a row says otherwise. CPU seconds are user time of that command, measured with `/usr/bin/time`, including about 1 s of signoff's own set-up, while up to four other simulations ran on the machine.
+
+## Comparator operating point
+
+The noise testbench prints the preamp's gain, its output common mode and the input pair's Vds - Vdsat, and the decision testbench prints the StrongARM pair's overdrive at the preamp's output common mode.
+
+| Figure | ss_cold (ss, 1.7 V, -40 °C) | tt | ff_hot (ff, 1.9 V, 85 °C) |
+|---|---|---|---|
+| Preamp gain at 1 kHz | 4.90 | 5.07 | 5.10 |
+| Preamp output common mode (V) | 0.540 | 0.741 | 0.941 |
+| Input pair Vds - Vdsat (V) | 0.231 | 0.356 | 0.491 |
+| StrongARM pair Vsg - abs(Vt) (V) | 0.486 | 0.619 | 0.734 |
+| Preamp input-referred noise (µV rms) | 116.3 | 141.7 | 164.9 |
+| Comparator input capacitance per side at 1 MHz (fF) | 41.6 | 39.3 | 38.6 |
+| Decision at 1 mV after -50 mV (ns) | 1.117 | 0.881 | 0.764 |
+| Comparator current from vdd, bias input included (µA) | 48.8 | 49.8 | 51.0 |
+
+The output common mode at ff_hot is 0.94 V, lower than the 1.3 V that the plan estimated, and the latch overdrive is above the plan's 0.3 V at both extremes.
+
+## Comparator offset
+
+`signoff sim signoff/necsar.toml offset --corner tt --samples 30`, the row's own 30 fixed seeds, with 5.6 pF of MIM capacitance on each input.
+
+| Temperature | Sigma (mV) | Range of the samples (mV) |
+|---|---|---|
+| -40 °C | 2.93 | -3.83 to 9.01 |
+| 85 °C | 2.94 | -4.03 to 9.20 |
+
+The mean of the samples is about +1.5 mV at both temperatures, while the nominal offset is -0.02 mV. The two temperatures share their seeds, so they are not independent. The latch-only mismatch run that the review asks for (R5) has not been run.
+
+## Sampling gate
+
+tgate_ron sweeps the input from 0.5 V to 1.3 V in 25 mV steps with the gate closed.
+
+| Figure | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| Worst on-resistance (Ω) | 876.5 | 386.7 | 289.6 |
+| On-resistance at 0.9 V (Ω) | 841.6 | 250.9 | 174.3 |
+| Open-gate capacitance on the top plate (fF) | 14.2 | 13.4 | 12.4 |
+| Hold droop over 10 cycles (LSB) | 0.00018 | 0.00016 | 0.00065 |
+
+tgate_inject at tt, with 5.6 pF and 60 fF on the top plate: the held value minus the input rises by 0.557 % of the input, 0.49 mV at 0.9 V.
+
+## Capacitor DAC
+
+cdac_settle switches the MSB half of both sides through the real drivers.
+
+| Figure | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| MSB settling to 0.078 mV a side (ns) | 14.2 | 7.83 | 4.94 |
+| Top-plate step (mV) | 197.6 | 197.1 | 196.3 |
+| dac_driver true and complement skew (ps) | 27.5 | 13.1 | 10.8 |
+
+## Whole converter
+
+convert8 at each corner, eight DC inputs from -0.7 V to 0.7 V in one transient.
+
+| Figure | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| inl_lsb | 0.405 | 0.429 | 0.310 |
+| gain_lsb (codes per 1.5625 mV) | 1.0171 | 1.0212 | 1.0275 |
+| supply_ua | 59.1 | 58.5 | 59.2 |
+
+The codes at tt were 45, 178, 312, 445, 578, 711, 845 and 978 before the array was enlarged (gain 1.041, see doc/notes/tgate-injection.md). The ngspice log of the tt run gives 145 s of analysis for 8.3 µs of transient when run alone, 17.5 CPU seconds per simulated µs, against the plan's 20.
+
+## CPU time per bench at tt
+
+| Bench | CPU seconds |
+|---|---|
+| convert8 | 219 |
+| testmode | see below |
+| noise | 1.5 |
+| offset, one sample | 7.7 (464 for the row's 60 runs) |
+| decision | 4.2 |
+| tgate_ron | 1.2 |
+| tgate_inject | not timed |
+| cdac_settle | 18 |
