@@ -24,10 +24,12 @@ All figures are from the schematic with junction areas and estimated wire loads.
 | Preamp input-referred noise, .noise estimate (µV rms) | 116 | 142 | 165 | ≤ 300 | noise |
 | Preamp gain at 1 kHz | 4.90 | 5.07 | 5.10 | | noise |
 | Comparator decision at 1 mV after a large opposite decision (ns) | 1.12 | 0.88 | 0.76 | ≤ 20 at ss_cold | decision |
+| Forced flip against normal transition, worst of K = 257, 512, 767 (LSB) | 0.25 | 0.25 | 0 | ≤ 1 | testmode |
+| Comparator offset sigma, 30 seeds, at -40 °C and 85 °C (mV) | | 2.93, 2.94 | | ≤ 5 | offset |
 | Sampling gate on-resistance, worst over 0.5 V to 1.3 V (Ω) | 877 | 387 | 290 | ≤ 1000 (plan) | tgate_ron |
 | MSB half settling to 0.1 LSB (ns) | 14.2 | 7.83 | 4.94 | ≤ 30 (plan) | cdac_settle |
 
-The comparator offset sigma (row comparator_offset, 30 fixed-seed samples at -40 °C and 85 °C) and the test-mode flip points (row testmode_transition) are measured by `signoff run`; their figures are in build/signoff/necsar/report.json after a run and are listed in doc/runs.md.
+The offset row is judged at the typical process corner at both temperature ends, with the row's own 30 fixed seeds. doc/runs.md gives the operating points, the test-mode brackets and the CPU time of each bench. The full scale is 1.6 a Vpp, where a = C/(C + Cp) is the top-plate attenuation (0.98 at tt, from the fitted gain), so it is about 2 % short of the specification's 1.6 Vpp.
 
 ## Using it
 

@@ -65,12 +65,26 @@ convert8 at each corner, eight DC inputs from -0.7 V to 0.7 V in one transient.
 
 The codes at tt were 45, 178, 312, 445, 578, 711, 845 and 978 before the array was enlarged (gain 1.041, see doc/notes/tgate-injection.md). The ngspice log of the tt run gives 145 s of analysis for 8.3 µs of transient when run alone, 17.5 CPU seconds per simulated µs, against the plan's 20.
 
+## Test mode
+
+testmode at tt runs 39 frames in one transient with stop, alter and resume. For each forced code K one conversion at the ideal point sets a 4 LSB bracket, two conversions check its ends, four more bisect the normal transition to 1/4 LSB, and six forced frames do the same for the flip of cmp_out.
+
+| K | Bracket (mV) | Normal transition (mV) | Forced flip (mV) |
+|---|---|---|---|
+| 257 | -392.97 to -386.72 | -390.04 | -390.04 |
+| 512 | -2.34 to 3.91 | 0.20 | -0.20 |
+| 767 | 386.72 to 392.97 | 390.04 | 390.04 |
+
+At ss_cold the transitions are at -391.60, 0.20 and 391.60 mV with the flips on the same points but for K = 512 (-0.20 mV), and at ff_hot at -387.69, 0.20 and 387.69 mV with every flip on its transition. The runs took 850 and 876 CPU seconds.
+
+At tt the worst difference is 0.25 LSB (error_lsb), no bracket end missed a transition (bracket_misses = 0), and the transitions for 257 and 767 lie symmetric about zero. The run took 953 CPU seconds for 42.7 µs of transient, 22 CPU seconds per simulated µs.
+
 ## CPU time per bench at tt
 
 | Bench | CPU seconds |
 |---|---|
 | convert8 | 219 |
-| testmode | see below |
+| testmode | 953 |
 | noise | 1.5 |
 | offset, one sample | 7.7 (464 for the row's 60 runs) |
 | decision | 4.2 |
