@@ -91,3 +91,5 @@ At tt the worst difference is 0.25 LSB (error_lsb), no bracket end missed a tran
 | tgate_ron | 1.2 |
 | tgate_inject | not timed |
 | cdac_settle | 18 |
+
+The first whole run of `.ci/run` on a clean clone with an empty HOME took about 19 minutes on 8 cores: about a minute for the logic library and the unit tests (27 passed, 0 failed), and 914 s of wall time in signoff's spec check, which ran convert8 and testmode at the three corners, noise at the three corners, decision at ss_cold and the 60 offset samples. It ended SIGNOFF OPEN, with every failed item on the pending list.
