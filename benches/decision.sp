@@ -1,9 +1,8 @@
 * decision: comparator decision time at 1 mV overdrive after a large opposite decision
 
 * includes
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/comparator.spice
+.include array_load.spice
 
 * sources
 vsupply vdd 0 {vdd}
@@ -16,8 +15,8 @@ vsig_p src_p 0 pwl(0 {vcm-25m} 90n {vcm-25m} 91n {vcm+0.5m})
 vsig_n src_n 0 pwl(0 {vcm+25m} 90n {vcm+25m} 91n {vcm-0.5m})
 rsrc_p src_p inp {rsrc}
 rsrc_n src_n inn {rsrc}
-xcdac_p inp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8 $ array capacitance of one side
-xcdac_n inn vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8 $ array capacitance of one side
+xload_p inp vss array_load
+xload_n inn vss array_load
 
 * latch clock, high (reset) for the first half cycle
 vclk clk_src 0 pulse({vdd} 0 {0.5/fclk} 1n 1n {0.5/fclk-1n} {1/fclk})

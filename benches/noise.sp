@@ -1,9 +1,8 @@
 * noise: comparator preamp input-referred noise, gain, output common mode, pair headroom, input capacitance
 
 * includes
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/comparator.spice
+.include array_load.spice
 
 * sources
 vsupply vdd 0 {vdd}
@@ -17,6 +16,10 @@ rsrc_p src_p sense_p {rsrc} noisy=0
 rsrc_n src_n sense_n {rsrc} noisy=0
 vsense_p sense_p inp 0
 vsense_n sense_n inn 0
+
+* The arrays sit ahead of the current sense, so cin_ff stays the comparator's own.
+xload_p sense_p vss array_load
+xload_n sense_n vss array_load
 
 * Latch clock held high, so the StrongARM sits in reset with its real gate load.
 vclk clk_src 0 {vdd}

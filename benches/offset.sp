@@ -1,9 +1,8 @@
 * offset: comparator input offset by bisection on the differential input
 
 * includes
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/comparator.spice
+.include array_load.spice
 
 * parameters
 .param vdiff=0
@@ -19,8 +18,8 @@ vsig_p src_p 0 {vcm+vdiff/2}
 vsig_n src_n 0 {vcm-vdiff/2}
 rsrc_p src_p inp {rsrc}
 rsrc_n src_n inn {rsrc}
-xcdac_p inp vss sky130_fd_pr__cap_mim_m3_1 w=52.6 l=52.6 $ array capacitance of one side, 5.6 pF
-xcdac_n inn vss sky130_fd_pr__cap_mim_m3_1 w=52.6 l=52.6 $ array capacitance of one side, 5.6 pF
+xload_p inp vss array_load
+xload_n inn vss array_load
 
 * latch clock, high (reset) for the first half cycle
 vclk clk_src 0 pulse({vdd} 0 {0.5/fclk} 1n 1n {0.5/fclk-1n} {1/fclk})

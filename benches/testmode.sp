@@ -1,4 +1,4 @@
-testmode: DAC-force flip points against normal transitions for three codes
+testmode: DAC-force flip points against normal transitions for three codes across the range
 
 * includes
 .include ../cells/necsar.spice
@@ -40,28 +40,28 @@ let vhalf = vdd_c/2
 let vcm = vcm_c
 let lsb = 1.6/1024
 let codes = vector(3)
-let codes[0] = 257
+let codes[0] = 8
 let codes[1] = 512
-let codes[2] = 767
+let codes[2] = 1016
 
-* Per code K, 13 frames: one conversion at the ideal point sets a 4 LSB
-* bracket, two conversions check its ends, four bisect the transition, then
-* the same with forced frames on cmp_out.
-let frames = 39
+* Two conversions at -0.6 V and +0.6 V measure the gain first, because the
+* top-plate attenuation moves a transition near the ends of the range by
+* about 10 LSB from its ideal point. Then 13 frames per code K: one
+* conversion at the point that the gain predicts sets a 4 LSB bracket, two
+* conversions check its ends, four bisect the transition, then the same with
+* forced frames on cmp_out.
+let gain_frames = 2
+let frames = gain_frames + 39
+let gain_low = -0.6
+let gain_high = 0.6
 let misses = 0
 let worst = 0
 let vin_old = 0
 let test_old = 0
-let fc0_old = 0
-let fc1_old = 0
-let fc2_old = 0
-let fc3_old = 0
-let fc4_old = 0
-let fc5_old = 0
-let fc6_old = 0
-let fc7_old = 0
-let fc8_old = 0
-let fc9_old = 0
+let fc_old = vector(10)*0
+let gain = 1
+let middle = 512
+let code_low = 0
 let lo = 0
 let hi = 0
 let nlo = 0
@@ -71,27 +71,38 @@ let fhi = 0
 
 let frame = 0
 while frame < frames
-  let kidx = floor(frame/13)
-  let step = frame - 13*kidx
-  let K = codes[kidx]
+  let kidx = floor((frame - gain_frames)/13)
+  let step = frame - gain_frames - 13*kidx
+  let K = 512
+  if frame >= gain_frames
+    let K = codes[kidx]
+  end
 
   * this frame's input and mode
   let mode = 0
-  if step >= 7
+  if frame >= gain_frames & step >= 7
     let mode = 1
   end
-  let vin = (K - 512)*lsb
-  if step = 1 | step = 7
-    let vin = lo
+  let vin = (K - middle)*lsb/gain
+  if frame = 0
+    let vin = gain_low
   end
-  if step = 2 | step = 8
-    let vin = hi
+  if frame = 1
+    let vin = gain_high
   end
-  if step >= 3 & step <= 6
-    let vin = (nlo + nhi)/2
-  end
-  if step >= 9
-    let vin = (flo + fhi)/2
+  if frame >= gain_frames
+    if step = 1 | step = 7
+      let vin = lo
+    end
+    if step = 2 | step = 8
+      let vin = hi
+    end
+    if step >= 3 & step <= 6
+      let vin = (nlo + nhi)/2
+    end
+    if step >= 9
+      let vin = (flo + fhi)/2
+    end
   end
 
   * apply it half a cycle before the frame's edge 0, from where the run stopped
@@ -109,40 +120,21 @@ while frame < frames
   let vn = vcm - vin/2
   alter @vinp[pwl] = [ $&tnow $&vp_old $&tedge $&vp ]
   alter @vinn[pwl] = [ $&tnow $&vn_old $&tedge $&vn ]
+  let vin_old = vin
+
+  * test_en and force_code swing between 0 and the corner's vdd
   let level = mode*vdd_c
   alter @vtest[pwl] = [ $&tnow $&test_old $&tedge $&level ]
   let test_old = level
-  let level = floor(K/1) - 2*floor(K/2)
-  alter @vfc0[pwl] = [ $&tnow $&fc0_old $&tedge $&level ]
-  let fc0_old = level
-  let level = floor(K/2) - 2*floor(K/4)
-  alter @vfc1[pwl] = [ $&tnow $&fc1_old $&tedge $&level ]
-  let fc1_old = level
-  let level = floor(K/4) - 2*floor(K/8)
-  alter @vfc2[pwl] = [ $&tnow $&fc2_old $&tedge $&level ]
-  let fc2_old = level
-  let level = floor(K/8) - 2*floor(K/16)
-  alter @vfc3[pwl] = [ $&tnow $&fc3_old $&tedge $&level ]
-  let fc3_old = level
-  let level = floor(K/16) - 2*floor(K/32)
-  alter @vfc4[pwl] = [ $&tnow $&fc4_old $&tedge $&level ]
-  let fc4_old = level
-  let level = floor(K/32) - 2*floor(K/64)
-  alter @vfc5[pwl] = [ $&tnow $&fc5_old $&tedge $&level ]
-  let fc5_old = level
-  let level = floor(K/64) - 2*floor(K/128)
-  alter @vfc6[pwl] = [ $&tnow $&fc6_old $&tedge $&level ]
-  let fc6_old = level
-  let level = floor(K/128) - 2*floor(K/256)
-  alter @vfc7[pwl] = [ $&tnow $&fc7_old $&tedge $&level ]
-  let fc7_old = level
-  let level = floor(K/256) - 2*floor(K/512)
-  alter @vfc8[pwl] = [ $&tnow $&fc8_old $&tedge $&level ]
-  let fc8_old = level
-  let level = floor(K/512) - 2*floor(K/1024)
-  alter @vfc9[pwl] = [ $&tnow $&fc9_old $&tedge $&level ]
-  let fc9_old = level
-  let vin_old = vin
+  let bit = 0
+  while bit < 10
+    let level = (floor(K/2^bit) - 2*floor(K/2^(bit + 1)))*vdd_c
+    let old = fc_old[bit]
+    set source = vfc$&bit
+    alter $source pwl = [ $&tnow $&old $&tedge $&level ]
+    let fc_old[bit] = level
+    let bit = bit + 1
+  end
 
   * Run to half a cycle after the frame's edge 12. A stop at an exact time
   * can be stepped over, so the run stops at the first point past it and the
@@ -180,10 +172,20 @@ while frame < frames
     let flipped = 1
   end
 
-  * bracket from the first conversion
-  if step = 0
-    let lo = vin + (K - code - 2.5)*lsb
-    let hi = vin + (K - code + 1.5)*lsb
+  * gain and mid-scale code from the first two conversions
+  if frame = 0
+    let code_low = code
+  end
+  if frame = 1
+    let gain = (code - code_low)*lsb/(gain_high - gain_low)
+    let middle = (code + code_low)/2
+    echo "gain_lsb = $&gain"
+  end
+
+  * bracket from the first conversion of each code
+  if frame >= gain_frames & step = 0
+    let lo = vin + (K - code - 2.5)*lsb/gain
+    let hi = vin + (K - code + 1.5)*lsb/gain
     let nlo = lo
     let nhi = hi
     let flo = lo
@@ -195,28 +197,30 @@ while frame < frames
   end
 
   * the bracket's ends must straddle both transitions
-  if step = 1 & code >= K
-    let misses = misses + 1
-  end
-  if step = 2 & code < K
-    let misses = misses + 1
-  end
-  if step = 7 & flipped = 1
-    let misses = misses + 1
-  end
-  if step = 8 & flipped = 0
-    let misses = misses + 1
+  if frame >= gain_frames
+    if step = 1 & code >= K
+      let misses = misses + 1
+    end
+    if step = 2 & code < K
+      let misses = misses + 1
+    end
+    if step = 7 & flipped = 1
+      let misses = misses + 1
+    end
+    if step = 8 & flipped = 0
+      let misses = misses + 1
+    end
   end
 
   * bisection steps
-  if step >= 3 & step <= 6
+  if frame >= gain_frames & step >= 3 & step <= 6
     if code >= K
       let nhi = vin
     else
       let nlo = vin
     end
   end
-  if step >= 9
+  if frame >= gain_frames & step >= 9
     if flipped = 1
       let fhi = vin
     else
@@ -225,7 +229,7 @@ while frame < frames
   end
 
   * result for this code
-  if step = 12
+  if frame >= gain_frames & step = 12
     let normal = (nlo + nhi)/2
     let forced = (flo + fhi)/2
     let error = abs(forced - normal)/lsb

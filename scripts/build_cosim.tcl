@@ -1,7 +1,8 @@
 # Build the d_cosim library of sar_logic, build/cosim/necsar_cosim.so
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set build [file join $root build cosim]
+set target [file join $root build cosim]
+set build [file join $root build cosim.new]
 set library [file join $build necsar_cosim.so]
 set log [file join $build vlnggen.log]
 set sources {rtl/sar_logic.sv rtl/necsar_cosim.v}
@@ -25,7 +26,9 @@ foreach source $sources {
 
 # Clean start
 # vlnggen refuses to run beside an old inputs.h and keeps going after its own errors,
-# so the folder is emptied and every product is checked afterwards.
+# so it runs in an empty folder and every product is checked afterwards. The folder
+# replaces build/cosim only then, so a simulation that starts meanwhile still loads
+# the old library.
 file delete -force $build
 file mkdir $build
 cd $build
@@ -72,4 +75,7 @@ foreach {header line} $expected {
     }
 }
 
-puts "build_cosim: wrote $library"
+cd $root
+file delete -force $target
+file rename $build $target
+puts "build_cosim: wrote [file join $target necsar_cosim.so]"
