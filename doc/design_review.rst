@@ -103,3 +103,53 @@ that now covers it. A later read of the plan added G1.
        1.5625 mV, with 0.005 either side for quantisation.
      - tests/inl.test (flat and falling lines fail, a 1/0.97 slope reads
        back); adc_gain row at every corner.
+
+Review of the first converter
+-----------------------------
+
+The landed converter was read as at a design review (every cell, bench, the
+logic and the recorded runs), and so was the plan for the drawn comparator and
+the behavioural model. This added R10 to R21, again by reading and hand
+estimates except where a run is named. R17 to R19 are answered by the model,
+which is not built yet, and stay on the pending list with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R10
+     - medium
+     - testmode drove force_code at 0 V and 1 V. At ff_hot (1.9 V) a 1 V
+       level sits near the input buffer's switching point.
+     - Every digital pin of every bench swings between 0 and the corner's
+       vdd.
+     - testmode at every corner in CI.
+   * - R11
+     - low
+     - decision loaded each comparator input with 2.7 pF, left from the
+       1 um unit, while offset and tgate_inject used 5.6 pF.
+     - benches/array_load.spice holds one side of the array as one MIM of
+       5.61 pF, the AC capacitance of a cdac side at tt, and every
+       comparator bench and tgate_inject use it.
+     - decision, offset and noise benches.
+   * - R12
+     - high
+     - The forced-code search bracketed the ideal point (K - 512) LSB, but
+       the attenuation moves the transitions near the ends by up to about
+       11 LSB, and a conversion there saturates, so the bracket held
+       neither transition.
+     - Two conversions at -0.6 V and +0.6 V measure the gain, the first
+       conversion of each code sits where that gain puts its transition,
+       and the three codes are 8, 512 and 1016.
+     - testmode_transition and testmode_brackets at every corner.
+   * - R13
+     - low
+     - Decks named the kit's model library by an absolute path.
+     - The lines are gone; signoff supplies the models, and hand runs go
+       through ``make bench BENCH=name CORNER=corner``.
+     - Every deck run by signoff.

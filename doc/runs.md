@@ -28,7 +28,16 @@ The output common mode at ff_hot is 0.94 V, lower than the 1.3 V that the plan e
 | -40 °C | 2.93 | -3.83 to 9.01 |
 | 85 °C | 2.94 | -4.03 to 9.20 |
 
-The mean of the samples is about +1.5 mV at both temperatures, while the nominal offset is -0.02 mV. The two temperatures share their seeds, so they are not independent. The latch-only mismatch run that the review asks for (R5) has not been run.
+The mean of the samples is about +1.5 mV at both temperatures, while the nominal offset is -0.02 mV. The two temperatures share their seeds, so they are not independent.
+
+`make mismatch` adds the process corners, `signoff sim signoff/necsar.toml offset --corner ss_cold,ff_hot --samples 30`, with the same 30 seeds and each input loaded by benches/array_load.spice (5.61 pF).
+
+| Corner | Sigma at -40 °C (mV) | Sigma at 85 °C (mV) | Range of the samples (mV) |
+|---|---|---|---|
+| ss_cold (ss, 1.7 V) | 3.02 | 3.02 | -3.98 to 9.11 |
+| ff_hot (ff, 1.9 V) | 2.87 | 2.99 | -3.93 to 9.74 |
+
+The StrongARM with its SR latch alone, `signoff sim records/mismatch.toml latch_offset --corner tt` (benches/latch_offset.sp, 30 fixed seeds), has an offset sigma of 7.69 mV at its own inputs, from -18.5 mV to 13.2 mV. Its inputs hang off one replica of a preamp diode load at half the tail current (0.73 V). Through the preamp gain of 5.07 (noise bench, tt) that is 1.52 mV at the comparator input, inside the 2.62 mV that the budget gives the latch's input pair and cross-coupled pairs together (review case R5).
 
 ## Sampling gate
 
@@ -78,6 +87,49 @@ testmode at tt runs 39 frames in one transient with stop, alter and resume. For 
 At ss_cold the transitions are at -391.60, 0.20 and 391.60 mV with the flips on the same points but for K = 512 (-0.20 mV), and at ff_hot at -387.69, 0.20 and 387.69 mV with every flip on its transition. The runs took 850 and 876 CPU seconds.
 
 At tt the worst difference is 0.25 LSB (error_lsb), no bracket end missed a transition (bracket_misses = 0), and the transitions for 257 and 767 lie symmetric about zero. The run took 953 CPU seconds for 42.7 µs of transient, 22 CPU seconds per simulated µs.
+
+## Crossings of the ranges
+
+`make crossings` runs `signoff sim records/crossings.toml tgate_ron tgate_inject cdac_settle noise decision offset convert8 --corner fs_cold_low,sf_cold_low,ff_hot_low,ss_cold_rc_low,ff_hot_rc_high --samples 0`, outside CI. records/crossings.toml takes every bench and row of signoff/necsar.toml and adds five corners of its own. Nominal devices, schematic with wire loads, the sampling gate of nfet_01v8_lvt 8/0.15 and pfet_01v8_lvt 20/0.35.
+
+| Crossing | Process | vdd (V) | Temperature (°C) | R and C |
+|---|---|---|---|---|
+| fs_cold_low | fs | 1.7 | -40 | typical |
+| sf_cold_low | sf | 1.7 | -40 | typical |
+| ff_hot_low | ff | 1.7 | 85 | low |
+| ss_cold_rc_low | ss | 1.7 | -40 | low |
+| ff_hot_rc_high | ff | 1.9 | 85 | high |
+
+| Figure | fs_cold_low | sf_cold_low | ff_hot_low | ss_cold_rc_low | ff_hot_rc_high | Limit |
+|---|---|---|---|---|---|---|
+| convert8 inl_lsb | 0.429 | 0.417 | 0.405 | 0.310 | 0.405 | ≤ 3 |
+| convert8 gain_lsb | 1.0212 | 1.0221 | 1.0298 | 1.0275 | 1.0171 | 0.995 to 1.035 |
+| convert8 supply_ua | 57.5 | 57.8 | 58.5 | 56.0 | 62.3 | ≤ 200 at tt |
+| Preamp noise vin_uv | 115.6 | 122.6 | 165.0 | 123.3 | 154.9 | ≤ 300 |
+| Preamp gain | 5.20 | 4.75 | 5.01 | 4.90 | 5.10 | |
+| Preamp output common mode (V) | 0.708 | 0.495 | 0.741 | 0.540 | 0.941 | |
+| Input pair Vds - Vdsat (V) | 0.407 | 0.133 | 0.293 | 0.231 | 0.491 | |
+| Decision tdec_ns | 0.917 | 1.022 | 0.845 | 1.119 | 0.761 | ≤ 20 |
+| StrongARM pair Vsg - abs(Vt) (V) | 0.582 | 0.470 | 0.734 | 0.486 | 0.734 | |
+| Nominal offset (mV) | 0.024 | 0.024 | 0.073 | 0.024 | 0.073 | |
+| Gate worst on-resistance (Ω) | 441 | 645 | 365 | 877 | 290 | ≤ 1000 |
+| Gate injection slope (% of the input) | 0.594 | 0.372 | 0.732 | 0.446 | 0.582 | |
+| Injection departure from a line (LSB) | -0.111 | -0.045 | -0.028 | 0.011 | 0.010 | |
+| MSB settling (ns) | 7.60 | 12.94 | 4.96 | 9.64 | 7.35 | ≤ 30 |
+
+Note that the kit's continuous models name the skewed corners the other way round from the usual nfet-first reading for the LVT devices. parameters_fet_sf shifts vth0 of nfet_01v8_lvt by -0.027 V and of pfet_01v8_lvt by -0.149 V (a fast nfet and a slow pfet), and parameters_fet_fs does the opposite. So sf_cold_low is the preamp pair's tightest headroom and fs_cold_low is the case of a slow gate nfet with a fast gate pfet. Both were run.
+
+Every row holds at every crossing and no block stopped working, so no crossing became a corner of the sign-off configuration. The tightest margins are the preamp pair's headroom at sf_cold_low (0.13 V, where the slow pfet loads pull the output common mode to 0.49 V) and the gain at ff_hot_low (1.0298 against 1.035). The five runs took 17 minutes of wall time on three cores, with the machine shared with other simulations.
+
+## Full scale at ff_hot
+
+`make fullscale` runs `signoff sim records/mismatch.toml fullscale --corner ff_hot --samples 0`: four conversions in one transient, schematic, nominal devices. ff_hot has the lowest capacitor corner and so the largest top-plate attenuation (fitted gain 1.0275 in convert8), which puts the saturation point at 512 LSB / 1.0275, about ±0.778 V.
+
+| Differential input (V) | -0.80 | -0.78 | +0.78 | +0.80 |
+|---|---|---|---|---|
+| Code | 0 | 0 | 1023 | 1023 |
+
+All four inputs saturate, which is the listed full-scale shortfall (1.6·a Vpp, here about 1.557 Vpp, against the specification's 1.6 Vpp). Codes clip at 0 and 1023 with no wrap.
 
 ## CPU time per bench at tt
 
