@@ -3,6 +3,7 @@
 * includes
 .include ../cells/tgate.spice
 .include ../cells/phase_driver.spice
+.include array_load.spice
 
 * options
 .option reltol=1e-5 chgtol=1e-17
@@ -35,9 +36,8 @@ xgate_p vinp top_p s sb vdd 0 tgate
 xgate_n vinn top_n s sb vdd 0 tgate
 
 * top-plate loads
-* Each side holds its array as one capacitor and 60 fF for the comparator input and the top wiring.
-xarray_p top_p 0 sky130_fd_pr__cap_mim_m3_1 w=52.6 l=52.6 ; array capacitance of one side, 5.6 pF
-xarray_n top_n 0 sky130_fd_pr__cap_mim_m3_1 w=52.6 l=52.6 ; array capacitance of one side, 5.6 pF
+xarray_p top_p 0 array_load
+xarray_n top_n 0 array_load
 cextra_p top_p 0 60f ; comparator input and top wiring
 cextra_n top_n 0 60f ; comparator input and top wiring
 
@@ -54,8 +54,13 @@ vprobe_in probe_in 0 {vcm}
 vprobe_out probe_out 0 {vcm} ac 1
 xgate_probe probe_in probe_out probe_s probe_sb vdd 0 tgate
 
+* A copy of one side's top-plate load alone gives the capacitance that the injected charge is referred to.
+vprobe_top probe_top 0 {vcm} ac 1
+xarray_probe probe_top 0 array_load
+cextra_probe probe_top 0 60f ; as cextra_p
+
 * probes
-.save v(vinp) v(top_p) v(vinn) v(top_n) v(s) v(sb) i(vprobe_out)
+.save v(top_p) v(top_n) i(vprobe_out) i(vprobe_top)
 
 * control
 .control
@@ -66,40 +71,64 @@ let period = 1 / clock_rate
 let open_time = 2 * period
 let hold_time = open_time + 20e-9
 let tstop = hold_time + 1e-9
-let levels = vector(3) * 0.4 - 0.4 + vcm_value
+let levels = vector(9) * 0.1 + 0.5
 let error_p = levels * 0
+let error_n = levels * 0
 let inject_slope_pct = 0
-let inject_mv_0p9 = 0
 let ctop_ff = 0
+let cside_ff = 0
 let effective_ctop_ff = 0
 
-* held value minus input, the N side at the mirrored input as the P gate's load partner
+* held value minus input on both sides, the N side at the mirrored level
 let k = 0
-while k < 3
+while k < 9
   let level_p = levels[k]
   let level_n = 2 * vcm_value - level_p
   alter vinp_source dc = $&level_p
   alter vinn_source dc = $&level_n
   tran 0.05n $&tstop
   meas tran held_p find v(top_p) at=$&hold_time > /dev/null
+  meas tran held_n find v(top_n) at=$&hold_time > /dev/null
   let error_p[k] = held_p - level_p
+  let error_n[k] = held_n - level_n
+  let k = k + 1
+end
+
+* P side error at each level
+let k = 0
+foreach name 0p5 0p6 0p7 0p8 0p9 1p0 1p1 1p2 1p3
+  let value = 1e3 * error_p[k]
+  echo "inject_mv_$name = $&value"
+  let k = k + 1
+end
+
+* Differential error at each differential input, and the rows that inject.tcl fits a line through.
+let k = 0
+foreach name m0p8 m0p6 m0p4 m0p2 0p0 p0p2 p0p4 p0p6 p0p8
+  let differential_input = 2 * (levels[k] - vcm_value)
+  let differential_error = error_p[k] - error_n[k]
+  let value = 1e3 * differential_error
+  echo "inject_diff_mv_$name = $&value"
+  if k = 0
+    echo "$&differential_input $&differential_error" > inject.txt
+  else
+    echo "$&differential_input $&differential_error" >> inject.txt
+  end
   let k = k + 1
 end
 
 * two ends of the range
-let inject_slope_pct = 100 * (error_p[2] - error_p[0]) / (levels[2] - levels[0])
-let inject_mv_0p9 = 1e3 * error_p[1]
+let inject_slope_pct = 100 * (error_p[8] - error_p[0]) / (levels[8] - levels[0])
 
-* open gate, capacitance on the top plate at mid-range
+* open gate and bare top-plate load at mid-range
 ac lin 1 1e6 1e6
 let ctop_ff = -imag(i(vprobe_out)) / (2 * pi * 1e6) * 1e15
+let cside_ff = -imag(i(vprobe_top)) / (2 * pi * 1e6) * 1e15
 
 * The injected charge that grows with the input counts towards the converter gain as a capacitance would.
-* It is referred to the 5.63 pF that one side holds here, with the gate's own capacitance.
-let effective_ctop_ff = ctop_ff + inject_slope_pct / 100 * (5.63e3 + ctop_ff)
+let effective_ctop_ff = ctop_ff + inject_slope_pct / 100 * (cside_ff + ctop_ff)
 
-print inject_slope_pct inject_mv_0p9
-print ctop_ff effective_ctop_ff
-print error_p
+print inject_slope_pct
+print ctop_ff cside_ff effective_ctop_ff
 .endc
 .end
