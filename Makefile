@@ -2,9 +2,9 @@
 
 TCLSH ?= tclsh
 
-.PHONY: all cosim cdac convert generated unit signoff test clean crossings mismatch fullscale bench
+.PHONY: all cosim cdac convert sine-transistors generated unit signoff test clean crossings mismatch fullscale bench layout layout-plot
 
-all: cosim
+all: cosim layout
 
 cosim:
 	$(TCLSH) scripts/build_cosim.tcl
@@ -12,31 +12,41 @@ cosim:
 cdac:
 	$(TCLSH) cells/cdac.tcl
 
-convert: cosim
+convert: cosim layout
 	$(TCLSH) scripts/convert.tcl
+
+layout:
+	$(TCLSH) scripts/layout.tcl
+
+layout-plot: layout
+	$(TCLSH) scripts/plot_layout.tcl
+
+# Recorded run, not in CI: about half an hour of one CPU at tt
+CORNER ?= tt
+sine-transistors: cosim layout
+	$(TCLSH) scripts/sine_transistors.tcl $(CORNER)
 
 unit: cosim
 	$(TCLSH) tests/all.tcl
 
-signoff: cosim generated
+signoff: cosim generated layout
 	$(TCLSH) scripts/signoff_all.tcl
 
 test: unit signoff
 
 # records outside CI, see doc/runs.md
-crossings: cosim
+crossings: cosim layout
 	$(TCLSH) scripts/crossings.tcl
 
-mismatch: cosim
+mismatch: cosim layout
 	$(TCLSH) scripts/mismatch.tcl
 
-fullscale: cosim
+fullscale: cosim layout
 	$(TCLSH) scripts/fullscale.tcl
 
 # one bench by hand: make bench BENCH=decision CORNER=ss_cold
 BENCH ?= convert8
-CORNER ?= tt
-bench: cosim
+bench: cosim layout
 	$(TCLSH) scripts/bench.tcl $(BENCH) $(CORNER)
 
 # signoff compares the committed cdac.spice with this fresh copy

@@ -9,7 +9,4 @@ m1 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps
 m2 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit copy of the diode
 m3 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit copy of the diode
 m4 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit copy of the diode
-
-* wire-load estimate
-cw_ibias ibias vss 5f $ wire-load estimate, bias route from the pin
 .ends bias_mirror

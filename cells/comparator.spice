@@ -7,7 +7,4 @@
 xbias ibias tail vss bias_mirror
 xpre inp inn pre_p pre_n tail vdd vss preamp
 xlatch pre_p pre_n lclk out outb vdd vss strongarm
-
-* wire-load estimate
-cw_lclk lclk vss 3f $ wire-load estimate, clock route to the latch
 .ends comparator

@@ -33,13 +33,4 @@ m15 reset_mid latp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 
 m16 outb out reset_mid vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ series pull-up, drives one buffer input
 m17 outb latp vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ minimum pull-down
 m18 outb out vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ minimum pull-down
-
-* wire-load estimates
-cw_tail tail vss 1f $ wire-load estimate
-cw_dip dip vss 1f $ wire-load estimate
-cw_din din vss 1f $ wire-load estimate
-cw_latp latp vss 2f $ wire-load estimate, latch to SR latch
-cw_latn latn vss 2f $ wire-load estimate, latch to SR latch
-cw_out out vss 2f $ wire-load estimate, SR latch feedback
-cw_outb outb vss 2f $ wire-load estimate, SR latch feedback
 .ends strongarm

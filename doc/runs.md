@@ -74,19 +74,32 @@ convert8 at each corner, eight DC inputs from -0.7 V to 0.7 V in one transient.
 
 The codes at tt were 45, 178, 312, 445, 578, 711, 845 and 978 before the array was enlarged (gain 1.041, see doc/notes/tgate-injection.md). The ngspice log of the tt run gives 145 s of analysis for 8.3 µs of transient when run alone, 17.5 CPU seconds per simulated µs, against the plan's 20.
 
+The same eight inputs with mismatch, `signoff sim records/mismatch.toml convert8 --corner tt` (row adc_linearity_seeds, five fixed seeds), draw each cap_mim_m3_1 unit and every transistor afresh. The codes move with the comparator offset and the line keeps its shape.
+
+| Seed | Codes from -0.7 V to +0.7 V | inl_lsb | gain_lsb |
+|---|---|---|---|
+| nominal | 54 185 315 446 577 708 838 969 | 0.429 | 1.0212 |
+| 1 | 51 181 312 443 574 704 835 966 | 0.405 | 1.0214 |
+| 2 | 52 183 314 445 575 706 837 968 | 0.405 | 1.0220 |
+| 3 | 57 187 318 449 580 710 841 972 | 0.405 | 1.0214 |
+| 4 | 56 187 318 448 579 710 841 971 | 0.405 | 1.0214 |
+| 5 | 56 187 318 449 579 710 841 972 | 0.405 | 1.0220 |
+
+Eight codes over ±0.7 V cannot show the array's mismatch below the quantisation of the codes themselves. The 1.5 µm unit's mismatch (about 0.27 % a unit) puts the largest ratio error near 0.1 LSB, so the figures are set by rounding.
+
 ## Test mode
 
-testmode at tt runs 39 frames in one transient with stop, alter and resume. For each forced code K one conversion at the ideal point sets a 4 LSB bracket, two conversions check its ends, four more bisect the normal transition to 1/4 LSB, and six forced frames do the same for the flip of cmp_out.
+testmode runs 41 frames in one transient with stop, alter and resume, `signoff sim signoff/necsar.toml testmode --corner C`. Two conversions at -0.6 V and +0.6 V measure the gain first (gain_lsb). For each forced code K one conversion where that gain puts the transition sets a 4 LSB bracket, two conversions check its ends, four more bisect the normal transition to 1/4 LSB, and six forced frames do the same for the flip of cmp_out. The codes are 8, 512 and 1016, within 10 codes of each end and the middle (review case R12), and force_code and test_en swing between 0 and the corner's vdd (R10).
 
-| K | Bracket (mV) | Normal transition (mV) | Forced flip (mV) |
+| K | Bracket at tt (mV) | Normal transition at tt (mV) | Forced flip at tt (mV) |
 |---|---|---|---|
-| 257 | -392.97 to -386.72 | -390.04 | -390.04 |
-| 512 | -2.34 to 3.91 | 0.20 | -0.20 |
-| 767 | 386.72 to 392.97 | 390.04 | 390.04 |
+| 8 | -773.50 to -767.39 | -771.02 | -771.02 |
+| 512 | -3.06 to 3.06 | 0.19 | 0.19 |
+| 1016 | 767.39 to 773.50 | 771.02 | 771.02 |
 
-At ss_cold the transitions are at -391.60, 0.20 and 391.60 mV with the flips on the same points but for K = 512 (-0.20 mV), and at ff_hot at -387.69, 0.20 and 387.69 mV with every flip on its transition. The runs took 850 and 876 CPU seconds.
+At tt the measured gain is 1.0221 codes per LSB, every flip lies on its transition (error_lsb = 0), and no bracket end missed a transition (bracket_misses = 0). The ideal points of K = 8 and 1016 lie at ±787.5 mV, 16.5 mV (10.6 LSB) outside the real transitions, and a conversion there saturates, which is why the old bracket from the ideal point measured nothing at the ends. The tt run took 39 minutes of wall time for 44.6 µs of transient, on the schematic with wire loads, while about eight other simulations shared the machine.
 
-At tt the worst difference is 0.25 LSB (error_lsb), no bracket end missed a transition (bracket_misses = 0), and the transitions for 257 and 767 lie symmetric about zero. The run took 953 CPU seconds for 42.7 µs of transient, 22 CPU seconds per simulated µs.
+The first codes, 257, 512 and 767 with the bracket from the ideal point, gave transitions within 0.25 LSB of their flips at every corner (850, 953 and 876 CPU seconds at ss_cold, tt and ff_hot for 39 frames).
 
 ## Crossings of the ranges
 
