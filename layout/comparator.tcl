@@ -180,10 +180,10 @@ mirrored {
     }
 }
 
-# neutralising devices: three units of w = 4.335 a side under the lower row, top
+# neutralising devices: three units of w = 4.665 a side under the lower row, top
 # edges in line with the pair's so the gate bar reaches them
 foreach {index x} {a 3.45 b 4.5 c 5.55} {
-    pair neutral$index nfet_01v8_lvt $x -3.2675 4.335 0.15 1 botc 0
+    pair neutral$index nfet_01v8_lvt $x -3.4325 4.665 0.15 1 botc 0
 }
 
 # gate bars in the gap between the rows
