@@ -153,3 +153,70 @@ which is not built yet, and stay on the pending list with it.
      - The lines are gone; signoff supplies the models, and hand runs go
        through ``make bench BENCH=name CORNER=corner``.
      - Every deck run by signoff.
+   * - R14
+     - high
+     - tgate_inject ran at tt only and at three levels, and a curve through
+       three symmetric points has no odd term beyond the linear one, so it
+       could not show the injection's share of the third harmonic.
+     - Nine levels from 0.5 V to 1.3 V, the differential error at each, and
+       its departure from a straight line (inject_nonlinearity_lsb), with
+       the array load of R11.
+     - tgate_inject at every corner and crossing, recorded; the model's
+       block runs take the same bench.
+   * - R15
+     - high
+     - While the array samples, the comparator inputs swing up to 0.4 V
+       from the common mode, the preamp saturates and its neutralising MOS
+       capacitors and the pair change capacitance. The charge is odd in the
+       input, so it feeds the third harmonic, and nothing measured it. The
+       first measurement read 0.115 LSB at tt against the 0.1 LSB screen.
+     - benches/input_charge.sp measures Qp - Qn over +-0.8 V with the latch
+       in reset, in LSB of differential charge. The neutralising devices
+       went from 15 um to 14 um, which gives 0.082, -0.039 and 0.071 LSB at
+       tt, ss_cold and ff_hot on the extracted comparator.
+     - tests/input_charge.test (a linear capacitor reads 0, swapped sides
+       flip the sign, a known cubic reads its departure); input_charge at
+       every corner, recorded.
+   * - R16
+     - high
+     - Once the comparator is drawn, signoff simulates its extraction, so a
+       circuit fault planted in a comparator cell only fails LVS, and an
+       AABB placement slip is invisible because the kit's mismatch has no
+       gradient.
+     - The layout fault is a wiring slip on one net of a pair (pre_p routed
+       round the upper pair row on metal4), caught by the symmetry row. The
+       circuit fault goes into the sampling gate, which stays schematic,
+       and is caught by the gate's on-resistance row.
+     - fault_layout in signoff/comparator.toml and fault_circuit in
+       signoff/necsar.toml, both in CI.
+   * - R17
+     - high
+     - The model's front end was linear by construction, so it would print
+       an SFDR that the circuit misses at ss_cold.
+     - The model takes tau(v) from tgate_ron, the nine-level injection and
+       the input charge curve.
+     - Not built yet: the behavioural model is on the pending list.
+   * - R18
+     - medium
+     - A one-unit array slip moves SNDR by about 0.5 dB, inside the margin,
+       and a fault that only rewrites the build copy of cdac.spice is
+       caught by the general rebuilt check.
+     - The model fault is a slip worth well over the margin, typed out into
+       cells/cdac.spice by its build.
+     - Not built yet: fault_circuit_model is on the pending list.
+   * - R19
+     - medium
+     - CI grows past 30 minutes once the comparator configuration, the
+       model benches and the faults are added.
+     - Long records stay in make targets (crossings, mismatch, fullscale,
+       sine-transistors), faults aim at the short benches, CI is timed at
+       the end of each stage.
+     - The timed CI run in the run record.
+   * - R20
+     - medium
+     - The input charge read per side against 1.5625 mV is half the
+       differential error, so a 0.18 LSB nonlinearity reads 0.09 and passes
+       a 0.1 screen.
+     - The figure is Qp - Qn against the differential input, in LSB of
+       differential charge (one side's capacitance times 1.5625 mV).
+     - tests/input_charge.test.

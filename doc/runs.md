@@ -101,6 +101,35 @@ At tt the measured gain is 1.0221 codes per LSB, every flip lies on its transiti
 
 The first codes, 257, 512 and 767 with the bracket from the ideal point, gave transitions within 0.25 LSB of their flips at every corner (850, 953 and 876 CPU seconds at ss_cold, tt and ff_hot for 39 frames).
 
+## Drawn comparator core
+
+layout/comparator.tcl draws the core (`make layout`, build/layout/comparator.gds, 18.67 µm by 51.76 µm, 966 µm²). `signoff run signoff/comparator.toml` passes DRC (the kit's KLayout deck and Magic's full rules), LVS (32 devices and 8 ports) and extraction (capacitance only, 121 fF of wiring). From here on every comparator figure in this record comes from the extracted netlist unless it says schematic, because signoff/necsar.toml gives the comparator its layout key.
+
+| Figure, extracted | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| Preamp noise vin_uv (µV rms) | 110.6 | 134.5 | 156.1 |
+| Preamp gain at 1 kHz | 4.90 | 5.08 | 5.11 |
+| Comparator input capacitance per side at 1 MHz (fF) | 51.4 | 49.5 | 49.0 |
+| Decision at 1 mV after -50 mV (ns) | 1.51 | 1.17 | 1.06 |
+| Nominal offset, no mismatch (mV) | 0.27 | 0.66 | 0.22 |
+| Input charge departure from a line (LSB) | -0.039 | 0.082 | 0.071 |
+
+Commands: `signoff sim signoff/comparator.toml noise --corner C`, `signoff sim signoff/necsar.toml decision offset --corner C --samples 0` and `signoff sim signoff/necsar.toml input_charge --corner C`. The schematic gave 0.02 mV of nominal offset, so the extracted core carries a systematic offset of 0.2 mV to 0.7 mV from its wiring. It moves every transition by the same amount, and the offset row judges the sigma about the mean. The input capacitance rose from 39 fF to about 50 fF with the extraction's wiring and the smaller neutralising devices (doc/notes/input-charge.md).
+
+### Symmetry
+
+scripts/symmetry.tcl reads the extracted netlist and prints each pair's capacitance imbalance, 100 (Ca - Cb) / mean, from the total wiring capacitance of each net (`signoff sim signoff/comparator.toml symmetry`).
+
+| Pair | Positive side (fF) | Negative side (fF) | Imbalance (%) |
+|---|---|---|---|
+| inp, inn | 5.58 | 5.61 | -0.50 |
+| pre_p, pre_n | 15.23 | 15.23 | -0.02 |
+| xlatch_latp, xlatch_latn | 6.32 | 6.28 | +0.66 |
+| xlatch_dip, xlatch_din | 3.07 | 3.05 | +0.48 |
+| out, outb | 4.58 | 4.59 | -0.23 |
+
+The row's limit of 0.84 % comes from scratch copies of the offset bench at tt without mismatch, each with a small capacitor added to one net of the schematic comparator. 0.05 fF on the latch output latp moved the offset by +149 µV and 0.5 fF on latn by -1254 µV, so 0.053 fF moves it by 0.1 LSB (0.156 mV), which is 0.84 % of the 6.3 fF that the extraction puts on each latch output. The inner nodes allow 0.037 fF (1.2 % of their 3.1 fF), a preamp output 4.3 fF, and 20 fF on one input moved nothing. The latch outputs are the most sensitive pair of the path, so every pair is held to their bound. The planted layout fault routes pre_p round the upper pair row on metal4, reads 2.88 % on the preamp pair and fails the row, while DRC and LVS still pass.
+
 ## Crossings of the ranges
 
 `make crossings` runs `signoff sim records/crossings.toml tgate_ron tgate_inject cdac_settle noise decision offset convert8 --corner fs_cold_low,sf_cold_low,ff_hot_low,ss_cold_rc_low,ff_hot_rc_high --samples 0`, outside CI. records/crossings.toml takes every bench and row of signoff/necsar.toml and adds five corners of its own. Nominal devices, schematic with wire loads, the sampling gate of nfet_01v8_lvt 8/0.15 and pfet_01v8_lvt 20/0.35.

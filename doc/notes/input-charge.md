@@ -35,7 +35,11 @@ The MOS neutralisers are better than linear capacitors, because their gate capac
 | 14 | 0.092 | -0.048 | 0.056 |
 | 15 | 0.115 | -0.066 | -0.029 |
 
-A width of 13 or 14 µm stays under 0.1 LSB at all three corners. The input capacitance changes by under 0.3 fF. We have not changed the preamp, since the width also sets the Miller cancellation that the noise bench and the input capacitance budget rely on, and those benches must be rerun with it.
+A width of 13 or 14 µm stays under 0.1 LSB at all three corners on the schematic. The input capacitance changes by under 0.3 fF.
+
+## Fix
+
+We first took 13 µm. On the extracted comparator that read 0.059, -0.021 and 0.102 LSB at tt, ss_cold and ff_hot, because the extraction adds wiring on the inputs and outputs and so moves the Miller balance. At 14 µm (three units of 4.665 µm a side in the layout) the extracted comparator reads 0.082, -0.039 and 0.071 LSB (`signoff sim signoff/necsar.toml input_charge --corner C`, with the comparator's layout key). The extracted noise is 134, 111 and 156 µV at tt, ss_cold and ff_hot, and the decision at ss_cold takes 1.51 ns, so the change costs nothing elsewhere.
 
 ## The slow output of a saturated preamp
 
