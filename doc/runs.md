@@ -1,6 +1,6 @@
 # Recorded runs
 
-Every figure here is from the schematic (junction areas and estimated wire loads, no extracted layout), printed by `signoff sim signoff/necsar.toml BENCH --corner C --out DIR` unless a row says otherwise. CPU seconds are user time of that command, measured with `/usr/bin/time`, including about 1 s of signoff's own set-up, while up to four other simulations ran on the machine.
+Each figure names the command that printed it, usually `signoff sim CONFIG BENCH --corner C --out DIR`. The figures are from the schematic with junction areas and estimated wire loads, taken before the comparator core was drawn (neutralising devices of 15 µm), except in the section on the drawn comparator, where the comparator is its extracted layout (capacitance only) and the rest of the converter stays schematic. CPU seconds are user time of that command, measured with `/usr/bin/time`, including about 1 s of signoff's own set-up, while up to four other simulations ran on the machine.
 
 ## Comparator operating point
 
@@ -30,7 +30,7 @@ The output common mode at ff_hot is 0.94 V, lower than the 1.3 V that the plan e
 
 The mean of the samples is about +1.5 mV at both temperatures, while the nominal offset is -0.02 mV. The two temperatures share their seeds, so they are not independent.
 
-`make mismatch` adds the process corners, `signoff sim signoff/necsar.toml offset --corner ss_cold,ff_hot --samples 30`, with the same 30 seeds and each input loaded by benches/array_load.spice (5.61 pF).
+`make mismatch` adds the process corners on the schematic, `signoff sim signoff/necsar.toml offset --corner ss_cold,ff_hot --samples 30`, with the same 30 seeds and each input loaded by benches/array_load.spice (5.61 pF).
 
 | Corner | Sigma at -40 °C (mV) | Sigma at 85 °C (mV) | Range of the samples (mV) |
 |---|---|---|---|
