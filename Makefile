@@ -42,7 +42,7 @@ mismatch: cosim layout
 	$(TCLSH) scripts/mismatch.tcl
 
 fullscale: cosim layout
-	$(TCLSH) scripts/fullscale.tcl
+	$(TCLSH) scripts/convert.tcl records/mismatch.toml fullscale ff_hot
 
 # one bench by hand: make bench BENCH=decision CORNER=ss_cold
 BENCH ?= convert8

@@ -33,9 +33,20 @@ The offset row is judged at the typical process corner at both temperature ends,
 
 ## Using it
 
-Two commands do all the set-up and checking. `make convert` builds the logic library and runs the eight-input conversion at the typical corner, then prints its codes. `make test` runs what CI runs: the unit tests of the measurement scripts and the logic, then `signoff run` on every configuration in signoff/.
+Two commands do all the set-up and checking. `make convert` builds the logic library and the comparator layout, runs the eight-input conversion at the typical corner and prints its codes. `make test` runs what CI runs: the unit tests of the measurement scripts and the logic, then `signoff run` on every configuration in signoff/. signoff/necsar.toml holds the whole converter's rows, and signoff/comparator.toml the drawn comparator core with its DRC, LVS, extracted noise and symmetry rows.
 
-The project needs these tools on the PATH: ngspice 45 with d_cosim and vlnggen, Verilator, Icarus Verilog, tclsh 8.6 with tcltest, and `signoff`. `signoff` is the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is listed, with its reason, in signoff/pending, the one list of what is not met or not built yet.
+Longer runs are make targets whose results are recorded in doc/runs.md.
+
+| Target | Run |
+|---|---|
+| `make bench BENCH=decision CORNER=ss_cold` | one bench at one corner |
+| `make layout`, `make layout-plot` | the comparator core in build/layout/, and doc/comparator_layout.png |
+| `make crossings` | the shortest bench of each block and convert8 at five crossings of the supply, temperature and process ranges (records/crossings.toml) |
+| `make mismatch` | the comparator offset at ss_cold and ff_hot, the latch alone and convert8 with five seeds (records/mismatch.toml) |
+| `make fullscale` | conversions at ±0.78 V and ±0.80 V at ff_hot |
+| `make sine-transistors CORNER=ss_cold` | 64 back-to-back conversions of a coherent sine on the transistors, with SNDR, SFDR, HD2 and HD3 |
+
+The project needs these tools on the PATH: ngspice 45 with d_cosim and vlnggen, Verilator, Icarus Verilog, Magic, Netgen, KLayout, tclsh 8.6 with tcltest, and `signoff`, with the kit under $PDK_ROOT. `signoff` is the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is listed, with its reason, in signoff/pending, the one list of what is not met or not built yet.
 
 ## Pins
 
@@ -57,9 +68,11 @@ The project needs these tools on the PATH: ngspice 45 with d_cosim and vlnggen, 
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a file; cdac.spice is typed out by cdac.tcl, everything else is hand-written |
+| layout/ | comparator.tcl, the Magic script that draws the comparator core from the kit's device generators |
 | rtl/ | sar_logic.sv and the d_cosim wrapper necsar_cosim.v |
 | benches/ | ngspice testbenches, one per figure group |
 | scripts/ | Tcl scripts behind the Makefile targets and the bench post-processing |
-| tests/ | tcltest unit tests, the Icarus logic bench, test inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | tcltest unit tests, the Icarus logic bench, test inputs in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| records/ | configurations for the recorded runs outside CI (crossings, mismatch, full scale) |
 | doc/ | design review table, recorded runs and design notes |

@@ -41,16 +41,33 @@ The StrongARM with its SR latch alone, `signoff sim records/mismatch.toml latch_
 
 ## Sampling gate
 
-tgate_ron sweeps the input from 0.5 V to 1.3 V in 25 mV steps with the gate closed.
+The gate is an nfet_01v8_lvt of 16/0.15 in its own p-well and a pfet_01v8_lvt of 20/0.35, with both bodies switched to the input while it tracks (doc/notes/sine-hd3-ss-cold.md). tgate_ron sweeps the input from 0.5 V to 1.3 V in 25 mV steps with the gate closed, `signoff sim signoff/necsar.toml tgate_ron --corner C`.
 
 | Figure | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| Worst on-resistance (Ω) | 876.5 | 386.7 | 289.6 |
-| On-resistance at 0.9 V (Ω) | 841.6 | 250.9 | 174.3 |
-| Open-gate capacitance on the top plate (fF) | 14.2 | 13.4 | 12.4 |
-| Hold droop over 10 cycles (LSB) | 0.00018 | 0.00016 | 0.00065 |
+| Worst on-resistance (Ω) | 431.4 | 294.6 | 217.1 |
+| On-resistance at 0.9 V (Ω) | 207.9 | 109.9 | 87.8 |
+| Open-gate capacitance on the top plate (fF) | 19.5 | 18.4 | 17.0 |
+| Hold droop over 10 cycles (LSB) | 0.00018 | 0.00016 | 0.0013 |
 
-tgate_inject at tt, with 5.6 pF and 60 fF on the top plate: the held value minus the input rises by 0.557 % of the input, 0.49 mV at 0.9 V.
+The first gate (nfet 8/0.15 with its body at vss) read 877, 387 and 290 Ω. The row tgate_on_resistance holds the worst figure to the plan's 1 kΩ at every corner.
+
+tgate_inject opens one gate a side onto benches/array_load.spice after 70 ns of tracking, at nine levels from 0.5 V to 1.3 V with the N side at the mirrored level, and prints the held value minus the input, `signoff sim signoff/necsar.toml tgate_inject --corner C`. The model of the converter takes these curves.
+
+| P-side input (V) | 0.5 | 0.6 | 0.7 | 0.8 | 0.9 | 1.0 | 1.1 | 1.2 | 1.3 |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold, held minus input (mV) | -1.051 | -0.967 | -0.849 | -0.634 | -0.389 | -0.104 | 0.300 | 0.765 | 1.209 |
+| tt (mV) | -0.960 | -0.559 | -0.140 | 0.237 | 0.608 | 0.997 | 1.407 | 1.833 | 2.299 |
+| ff_hot (mV) | -0.167 | 0.453 | 0.981 | 1.446 | 1.899 | 2.363 | 2.847 | 3.348 | 3.866 |
+
+| Figure | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| Differential error at +0.8 V (mV) | 2.260 | 3.259 | 4.034 |
+| Slope of the error (% of the input) | 0.282 | 0.407 | 0.504 |
+| Departure of the differential error from a line (LSB) | -0.024 | -0.037 | 0.067 |
+| One side's array capacitance, AC (fF) | 6335 | 5667 | 5033 |
+
+The differential error is odd in the input, as the symmetric gate pair makes it, and its departure from a line stays below 0.07 LSB, so injection is not what sets the third harmonic.
 
 ## Capacitor DAC
 
@@ -132,7 +149,7 @@ The row's limit of 0.84 % comes from scratch copies of the offset bench at tt wi
 
 ## Crossings of the ranges
 
-`make crossings` runs `signoff sim records/crossings.toml tgate_ron tgate_inject cdac_settle noise decision offset convert8 --corner fs_cold_low,sf_cold_low,ff_hot_low,ss_cold_rc_low,ff_hot_rc_high --samples 0`, outside CI. records/crossings.toml takes every bench and row of signoff/necsar.toml and adds five corners of its own. Nominal devices, schematic with wire loads, the sampling gate of nfet_01v8_lvt 8/0.15 and pfet_01v8_lvt 20/0.35.
+`make crossings` runs `signoff sim records/crossings.toml tgate_ron tgate_inject cdac_settle noise decision offset convert8 --corner fs_cold_low,sf_cold_low,ff_hot_low,ss_cold_rc_low,ff_hot_rc_high --samples 0`, outside CI. records/crossings.toml takes every bench and row of signoff/necsar.toml and adds five corners of its own. Nominal devices, the extracted comparator, and the rest of the converter on the schematic with wire loads, with the body-switched sampling gate.
 
 | Crossing | Process | vdd (V) | Temperature (°C) | R and C |
 |---|---|---|---|---|
@@ -144,34 +161,38 @@ The row's limit of 0.84 % comes from scratch copies of the offset bench at tt wi
 
 | Figure | fs_cold_low | sf_cold_low | ff_hot_low | ss_cold_rc_low | ff_hot_rc_high | Limit |
 |---|---|---|---|---|---|---|
-| convert8 inl_lsb | 0.429 | 0.417 | 0.405 | 0.310 | 0.405 | ≤ 3 |
-| convert8 gain_lsb | 1.0212 | 1.0221 | 1.0298 | 1.0275 | 1.0171 | 0.995 to 1.035 |
-| convert8 supply_ua | 57.5 | 57.8 | 58.5 | 56.0 | 62.3 | ≤ 200 at tt |
-| Preamp noise vin_uv | 115.6 | 122.6 | 165.0 | 123.3 | 154.9 | ≤ 300 |
-| Preamp gain | 5.20 | 4.75 | 5.01 | 4.90 | 5.10 | |
-| Preamp output common mode (V) | 0.708 | 0.495 | 0.741 | 0.540 | 0.941 | |
-| Input pair Vds - Vdsat (V) | 0.407 | 0.133 | 0.293 | 0.231 | 0.491 | |
-| Decision tdec_ns | 0.917 | 1.022 | 0.845 | 1.119 | 0.761 | ≤ 20 |
-| StrongARM pair Vsg - abs(Vt) (V) | 0.582 | 0.470 | 0.734 | 0.486 | 0.734 | |
-| Nominal offset (mV) | 0.024 | 0.024 | 0.073 | 0.024 | 0.073 | |
-| Gate worst on-resistance (Ω) | 441 | 645 | 365 | 877 | 290 | ≤ 1000 |
-| Gate injection slope (% of the input) | 0.594 | 0.372 | 0.732 | 0.446 | 0.582 | |
-| Injection departure from a line (LSB) | -0.111 | -0.045 | -0.028 | 0.011 | 0.010 | |
-| MSB settling (ns) | 7.60 | 12.94 | 4.96 | 9.64 | 7.35 | ≤ 30 |
+| convert8 inl_lsb | 0.464 | 0 | 0.393 | 0.452 | 0.464 | ≤ 3 |
+| convert8 gain_lsb | 1.0220 | 1.0234 | 1.0287 | 1.0281 | 1.0170 | 0.995 to 1.035 |
+| convert8 supply_ua | 57.6 | 57.9 | 59.2 | 56.0 | 63.1 | ≤ 200 at tt |
+| Preamp noise vin_uv | 109.7 | 116.5 | 156.3 | 116.5 | 147.6 | ≤ 300 |
+| Preamp gain | 5.18 | 4.79 | 5.04 | 4.90 | 5.11 | |
+| Preamp output common mode (V) | 0.710 | 0.496 | 0.742 | 0.542 | 0.942 | |
+| Input pair Vds - Vdsat (V) | 0.413 | 0.136 | 0.297 | 0.237 | 0.496 | |
+| Decision tdec_ns | 1.21 | 1.37 | 1.18 | 1.51 | 1.05 | ≤ 20 |
+| StrongARM pair Vsg - abs(Vt) (V) | 0.580 | 0.468 | 0.734 | 0.485 | 0.734 | |
+| Nominal offset (mV) | 0.415 | 0.220 | 0.366 | 0.269 | 0.220 | |
+| Gate worst on-resistance (Ω) | 318 | 377 | 297 | 431 | 217 | ≤ 1000 |
+| Gate injection slope (% of the input) | 0.460 | 0.309 | 0.475 | 0.355 | 0.401 | |
+| Injection departure from a line (LSB) | -0.050 | 0.053 | 0.030 | -0.030 | 0.054 | |
+| MSB settling (ns) | 7.60 | 12.94 | 4.96 | 9.65 | 7.35 | ≤ 30 |
+
+At sf_cold_low the eight codes are exactly 131 apart (53 to 970), so they fit their line with no residual.
 
 Note that the kit's continuous models name the skewed corners the other way round from the usual nfet-first reading for the LVT devices. parameters_fet_sf shifts vth0 of nfet_01v8_lvt by -0.027 V and of pfet_01v8_lvt by -0.149 V (a fast nfet and a slow pfet), and parameters_fet_fs does the opposite. So sf_cold_low is the preamp pair's tightest headroom and fs_cold_low is the case of a slow gate nfet with a fast gate pfet. Both were run.
 
-Every row holds at every crossing and no block stopped working, so no crossing became a corner of the sign-off configuration. The tightest margins are the preamp pair's headroom at sf_cold_low (0.13 V, where the slow pfet loads pull the output common mode to 0.49 V) and the gain at ff_hot_low (1.0298 against 1.035). The five runs took 17 minutes of wall time on three cores, with the machine shared with other simulations.
+Every row holds at every crossing and no block stopped working, so no crossing became a corner of the sign-off configuration. The tightest margins are the preamp pair's headroom at sf_cold_low (0.14 V, where the slow pfet loads pull the output common mode to 0.50 V) and the gain at ff_hot_low (1.0287 against 1.035). The run took 14 minutes of wall time on three cores while other simulations shared the machine.
+
+The first run of the crossings, before the comparator was drawn and with the first gate (nfet 8/0.15 with its body at vss), also held every row. It gave the same comparator figures within a few percent on the schematic, a worst gate on-resistance of 877 Ω at ss_cold_rc_low and 645 Ω at sf_cold_low, and convert8 gains from 1.0171 to 1.0298.
 
 ## Full scale at ff_hot
 
-`make fullscale` runs `signoff sim records/mismatch.toml fullscale --corner ff_hot --samples 0`: four conversions in one transient, schematic, nominal devices. ff_hot has the lowest capacitor corner and so the largest top-plate attenuation (fitted gain 1.0275 in convert8), which puts the saturation point at 512 LSB / 1.0275, about ±0.778 V.
+`make fullscale` runs `signoff sim records/mismatch.toml fullscale --corner ff_hot --samples 0`: four conversions in one transient, nominal devices. ff_hot has the lowest capacitor corner and so the largest top-plate attenuation (fitted gain 1.0275 in convert8), which puts the saturation point at 512 LSB / 1.0275, about ±0.778 V.
 
 | Differential input (V) | -0.80 | -0.78 | +0.78 | +0.80 |
 |---|---|---|---|---|
 | Code | 0 | 0 | 1023 | 1023 |
 
-All four inputs saturate, which is the listed full-scale shortfall (1.6·a Vpp, here about 1.557 Vpp, against the specification's 1.6 Vpp). Codes clip at 0 and 1023 with no wrap.
+The run was made first on the schematic with the first gate, then again (`make fullscale`) with the extracted comparator and the body-switched gate, and both gave these codes. All four inputs saturate, which is the listed full-scale shortfall (1.6·a Vpp, here about 1.557 Vpp, against the specification's 1.6 Vpp). Codes clip at 0 and 1023 with no wrap.
 
 ## CPU time per bench at tt
 

@@ -13,3 +13,5 @@ The converter counts the charge on the top plate at the moment the gate opens, s
 A bootstrapped nfet is no CMOS transmission gate, and its gate would sit about 1.6 V above the input, so we kept the CMOS gate (877 Ohm peak at ss_cold, 387 Ohm at tt and 290 Ohm at ff_hot) and enlarged the array instead. The kit's low capacitor corner takes a 1 um unit from 2.65 fF down to 1.98 fF, so even without injection the 80 fF of wiring, gate and comparator input came to about 3.9 % of the side at ff_hot. With 1.5 um units (5.45 fF, 4.30 fF at the low corner) the same parasitics and the injected charge weigh about half as much. The upper switches were doubled to keep the MSB settling at 14.2 ns at ss_cold (cdac_settle), and the top wiring estimate was raised from 20 to 30 fF for the larger array.
 
 After the change convert8 fits 1.0212 codes/LSB at tt, 1.0171 at ss_cold and 1.0275 at ff_hot (schematic, `signoff sim signoff/necsar.toml convert8 --corner C`), inside the 0.995 to 1.035 of adc_gain.
+
+The figures above come from the bench as it was then (2.73 pF, three levels). The bench now uses the array load and nine levels, and the gate was later widened with switched bodies to mend the third harmonic at ss_cold (doc/notes/sine-hd3-ss-cold.md). doc/runs.md has the present figures.
