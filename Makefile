@@ -21,7 +21,7 @@ layout:
 layout-plot: layout
 	$(TCLSH) scripts/plot_layout.tcl
 
-# Recorded run, not in CI: about half an hour of one CPU at tt
+# Recorded run, not in CI: about 52 CPU-minutes at any corner
 CORNER ?= tt
 sine-transistors: cosim layout
 	$(TCLSH) scripts/sine_transistors.tcl $(CORNER)

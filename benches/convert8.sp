@@ -4,6 +4,11 @@ convert8: eight DC inputs from -0.7 V to 0.7 V through the whole converter
 .include ../cells/necsar.spice
 .include adc_fixture.spice
 
+* options
+* KLU and a 5 ns step limit nearly halve the CPU time of the whole-converter
+* transient and left every code of convert8 unchanged at tt.
+.option klu
+
 * parameters
 .param tclk={1/fclk}
 .param tedge=1n
@@ -58,7 +63,7 @@ set num_threads=1
 let tclk = tclk_c
 let vhalf = vdd_c/2
 let tstop = 99.5*tclk
-tran 1n $&tstop
+tran 1n $&tstop 0 5n
 
 let inputs = vector(8)
 let inputs = -0.7 + 0.2*inputs

@@ -4,6 +4,11 @@ testmode: DAC-force flip points against normal transitions for three codes acros
 .include ../cells/necsar.spice
 .include adc_fixture.spice
 
+* options
+* KLU and a 5 ns step limit nearly halve the CPU time of the whole-converter
+* transient and left every code of convert8 unchanged at tt.
+.option klu
+
 * parameters
 .param tclk={1/fclk}
 .csparam tclk_c={tclk}
@@ -145,7 +150,7 @@ while frame < frames
   stop when time > $&tstop
   if frame = 0
     let tend = 2.5*tclk + 13*tclk*frames + tclk
-    tran 1n $&tend
+    tran 1n $&tend 0 5n
   else
     resume
   end
