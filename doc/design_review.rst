@@ -59,7 +59,8 @@ that now covers it. A later read of the plan added G1.
      - PMOS latch pair with WL of at least 2.4 um2, cross-coupled pairs in
        the budget, 4.1 mV in total.
      - comparator_offset row at -40 C and 85 C with 30 fixed seeds. The
-       latch-only mismatch run is not run yet and stays on the pending list.
+       latch alone (``make mismatch``, 30 seeds) reads 7.69 mV at its own
+       inputs, 1.52 mV referred through the preamp gain of 5.07.
    * - R6
      - medium
      - Integrating the input-referred noise density to 10 GHz reads about
@@ -77,9 +78,9 @@ that now covers it. A later read of the plan added G1.
      - Cp held to 3 % per side, full scale stated as 1.6 a Vpp, benches and
        model use the measured gain.
      - adc_gain row on the convert8 slope; testmode_brackets row on bracket
-       ends that miss a transition. The full-scale run at ff_hot (plus and
-       minus 0.78 V and 0.80 V) is not written yet and stays on the pending
-       list.
+       ends that miss a transition. ``make fullscale`` converts plus and
+       minus 0.78 V and 0.80 V at ff_hot, and all four clip to 0 and 1023;
+       the shortfall stays on the pending list.
    * - R8
      - medium
      - Rerunning the transient for every bisection step of testmode costs
@@ -220,3 +221,20 @@ which is not built yet, and stay on the pending list with it.
      - The figure is Qp - Qn against the differential input, in LSB of
        differential charge (one side's capacitance times 1.5625 mV).
      - tests/input_charge.test.
+   * - R21
+     - high
+     - A transistor sine at ss_cold (7 cycles in 64 conversions, 0.698 V
+       peak differential near 109 kHz) gave HD3 at -65.2 dBc against
+       -87 dBc at tt. The first gate's on-resistance peaked at 877 Ohm near
+       0.93 V, so the tracking lag varied with the input where the sine is
+       fastest. A tracking run of the front end alone gave -62.1 dBc at
+       7 cycles and -78.8 dBc at 1 cycle, the 17 dB of a lag, while the
+       injection (-95.6 dBc) and the input charge (-81.8 dBc) were far
+       below it.
+     - The gate's nfet went from 8 to 16 um in its own p-well, and both
+       bodies follow the input while the gate tracks and return to the
+       rails when it opens. The worst on-resistance at ss_cold fell to
+       431 Ohm.
+     - ``make sine-transistors CORNER=C``: HD3 of -85.5, -89.8 and
+       -84.1 dBc at ss_cold, tt and ff_hot (doc/notes/sine-hd3-ss-cold.md);
+       tgate_on_resistance at every corner in CI.
