@@ -147,6 +147,18 @@ scripts/symmetry.tcl reads the extracted netlist and prints each pair's capacita
 
 The row's limit of 0.84 % comes from scratch copies of the offset bench at tt without mismatch, each with a small capacitor added to one net of the schematic comparator. 0.05 fF on the latch output latp moved the offset by +149 µV and 0.5 fF on latn by -1254 µV, so 0.053 fF moves it by 0.1 LSB (0.156 mV), which is 0.84 % of the 6.3 fF that the extraction puts on each latch output. The inner nodes allow 0.037 fF (1.2 % of their 3.1 fF), a preamp output 4.3 fF, and 20 fF on one input moved nothing. The latch outputs are the most sensitive pair of the path, so every pair is held to their bound. The planted layout fault routes pre_p round the upper pair row on metal4, reads 2.88 % on the preamp pair and fails the row, while DRC and LVS still pass.
 
+## Transistor sine
+
+`make sine-transistors CORNER=C` runs `signoff sim signoff/necsar.toml sine64 --corner C`: a coherent sine of 7 cycles in 64 back-to-back conversions at 1 MS/s (109.4 kHz), 0.698 V peak differential, about -1 dBFS of the attenuated full scale, through the whole converter with the logic in d_cosim. scripts/spectrum.tcl takes the DFT of the 64 codes. The comparator is extracted and the rest is the schematic with the body-switched gate. A transient has no device noise, so these are distortion and quantisation only, and with 64 codes the quantisation error alone puts about -80 dBc into each bin.
+
+| Corner | sndr_db | sfdr_dbc | hd2_dbc | hd3_dbc | enob |
+|---|---|---|---|---|---|
+| ss_cold | 61.13 | 69.34 | -88.09 | -85.52 | 9.86 |
+| tt | 61.11 | 70.42 | -78.07 | -89.79 | 9.86 |
+| ff_hot | 61.29 | 70.88 | -82.60 | -84.09 | 9.89 |
+
+With the first gate the same run at ss_cold gave 59.48 dB of SNDR and -65.20 dBc of HD3 (review case R21, doc/notes/sine-hd3-ss-cold.md). The largest spur is now a high bin of the quantisation error, not a low harmonic. Each run took 51 to 53 CPU-minutes.
+
 ## Crossings of the ranges
 
 `make crossings` runs `signoff sim records/crossings.toml tgate_ron tgate_inject cdac_settle noise decision offset convert8 --corner fs_cold_low,sf_cold_low,ff_hot_low,ss_cold_rc_low,ff_hot_rc_high --samples 0`, outside CI. records/crossings.toml takes every bench and row of signoff/necsar.toml and adds five corners of its own. Nominal devices, the extracted comparator, and the rest of the converter on the schematic with wire loads, with the body-switched sampling gate.
