@@ -14,22 +14,26 @@ The path stays symmetric from the sampling switches to the latch, so the transfe
 
 ## Results
 
-All figures are from the schematic with junction areas and estimated wire loads. None is from an extracted layout yet, and none from the behavioural model, which is not written yet. Each was printed by `signoff sim signoff/necsar.toml BENCH --corner C` on the bench named.
+The comparator core is drawn in Magic and every bench that holds it simulates its extracted netlist (capacitance only). The rest of the converter is the schematic with junction areas and estimated wire loads. No figure comes from the behavioural model, which is not written yet. The Source column says which netlist the comparator was, and the Run column the run that printed the figure.
 
-| Parameter | ss_cold | tt | ff_hot | Limit | Bench |
-|---|---|---|---|---|---|
-| Worst code distance from the least-squares line, eight inputs over ±0.7 V (LSB) | 0.40 | 0.43 | 0.31 | ≤ 3 | convert8 |
-| Fitted gain (codes per 1.5625 mV) | 1.017 | 1.021 | 1.028 | 0.995 to 1.035 | convert8 |
-| Current from vdd, vrefp and vrefn while converting (µA) | 59.1 | 58.5 | 59.2 | ≤ 200 at tt | convert8 |
-| Preamp input-referred noise, .noise estimate (µV rms) | 116 | 142 | 165 | ≤ 300 | noise |
-| Preamp gain at 1 kHz | 4.90 | 5.07 | 5.10 | | noise |
-| Comparator decision at 1 mV after a large opposite decision (ns) | 1.12 | 0.88 | 0.76 | ≤ 20 at ss_cold | decision |
-| Forced flip against normal transition, worst of K = 257, 512, 767 (LSB) | 0.25 | 0.25 | 0 | ≤ 1 | testmode |
-| Comparator offset sigma, 30 seeds, at -40 °C and 85 °C (mV) | | 2.93, 2.94 | | ≤ 5 | offset |
-| Sampling gate on-resistance, worst over 0.5 V to 1.3 V (Ω) | 877 | 387 | 290 | ≤ 1000 (plan) | tgate_ron |
-| MSB half settling to 0.1 LSB (ns) | 14.2 | 7.83 | 4.94 | ≤ 30 (plan) | cdac_settle |
+| Parameter | ss_cold | tt | ff_hot | Limit | Source | Run |
+|---|---|---|---|---|---|---|
+| Worst code distance from the least-squares line, eight inputs over ±0.7 V (LSB) | 0.40 | 0.46 | 0.45 | ≤ 3 | extracted comparator | CI, convert8 |
+| Fitted gain (codes per 1.5625 mV) | 1.018 | 1.022 | 1.027 | 0.995 to 1.035 | extracted comparator | CI, convert8 |
+| Current from vdd, vrefp and vrefn while converting (µA) | | 58.8 | | ≤ 200 at tt | extracted comparator | CI, convert8 |
+| Forced flip against normal transition, worst of K = 8, 512, 1016 (LSB) | 0 | 0 | 0 | ≤ 1 | extracted comparator | CI, testmode |
+| Preamp input-referred noise, .noise estimate (µV rms) | 110.6 | 134.5 | 156.1 | ≤ 300 | extracted | CI, noise (both configurations) |
+| Comparator offset sigma, 30 seeds, at -40 °C and 85 °C (mV) | | 3.07, 3.03 | | ≤ 5 | extracted | CI, offset |
+| Comparator decision at 1 mV after a large opposite decision (ns) | 1.51 | 1.17 | 1.06 | ≤ 20 at ss_cold | extracted | CI at ss_cold; `signoff sim` at tt and ff_hot |
+| Capacitance imbalance of the comparator's differential nets, worst pair (%) | | 0.66 | | ≤ 0.84 | extracted | CI, symmetry |
+| Comparator input charge, departure from a line over ±0.8 V (LSB) | -0.039 | 0.082 | 0.071 | 0.1 (review screen) | extracted | input_charge |
+| Sampling gate on-resistance, worst over 0.5 V to 1.3 V (Ω) | 431 | 295 | 217 | ≤ 1000 | schematic | CI, tgate_ron |
+| Gate injection, departure from a line over ±0.8 V (LSB) | -0.024 | -0.037 | 0.067 | | schematic | tgate_inject |
+| MSB half settling to 0.1 LSB (ns) | 14.2 | 7.83 | 4.94 | ≤ 30 (plan) | schematic | cdac_settle |
+| Transistor sine, 64 codes: SNDR (dB) | 61.1 | 61.1 | 61.3 | | extracted comparator | `make sine-transistors` |
+| Transistor sine, 64 codes: HD3 (dBc) | -85.5 | -89.8 | -84.1 | | extracted comparator | `make sine-transistors` |
 
-The offset row is judged at the typical process corner at both temperature ends, with the row's own 30 fixed seeds. doc/runs.md gives the operating points, the test-mode brackets and the CPU time of each bench. The full scale is 1.6 a Vpp, where a = C/(C + Cp) is the top-plate attenuation (0.98 at tt, from the fitted gain), so it is about 2 % short of the specification's 1.6 Vpp.
+"CI" is the `signoff run` of `.ci/run` on a clean clone, and the other runs are `signoff sim CONFIG BENCH --corner C` as doc/runs.md records them. The offset row is judged at the typical process corner at both temperature ends, with the row's own 30 fixed seeds, and the extracted core adds a systematic offset of 0.2 mV to 0.7 mV that moves every transition alike. The transistor sine has no device noise, so its SNDR is quantisation and distortion only. The comparator core measures 18.67 µm by 51.76 µm (966 µm², doc/comparator_layout.png). The full scale is 1.6 a Vpp, where a = C/(C + Cp) is the top-plate attenuation (0.98 at tt, from the fitted gain), so it is about 2 % short of the specification's 1.6 Vpp, and ±0.78 V already clips at ff_hot. doc/runs.md gives the operating points, the test-mode brackets, the crossings, the mismatch runs and the CPU time of each bench.
 
 ## Using it
 

@@ -208,15 +208,18 @@ The run was made first on the schematic with the first gate, then again (`make f
 
 ## CPU time per bench at tt
 
-| Bench | CPU seconds |
-|---|---|
-| convert8 | 219 |
-| testmode | 953 |
-| noise | 1.5 |
-| offset, one sample | 7.7 (464 for the row's 60 runs) |
-| decision | 4.2 |
-| tgate_ron | 1.2 |
-| tgate_inject | not timed |
-| cdac_settle | 18 |
+| Bench | CPU seconds, first converter | CPU seconds, this machine now |
+|---|---|---|
+| convert8 | 219 | 456 (246 with KLU and a 5 ns step limit) |
+| testmode | 953 | about 1300 for 41 frames, with KLU and the step limit |
+| noise | 1.5 | |
+| offset, one sample | 7.7 (464 for the row's 60 runs) | |
+| decision | 4.2 | |
+| tgate_ron | 1.2 | |
+| cdac_settle | 18 | |
 
-The first whole run of `.ci/run` on a clean clone with an empty HOME took about 19 minutes on 8 cores: about a minute for the logic library and the unit tests (27 passed, 0 failed), and 914 s of wall time in signoff's spec check, which ran convert8 and testmode at the three corners, noise at the three corners, decision at ss_cold and the 60 offset samples. It ended SIGNOFF OPEN, with every failed item on the pending list.
+The same convert8 deck took 456 CPU seconds at tt in this session against 219 in the first, and neither the new gate (488 s with the first gate) nor the extracted comparator (475 s on the schematic) explains it, so the machine itself runs these decks about half as fast. The first CI run of this stage took 43 minutes, almost all of it testmode at about 50 CPU seconds a frame. `.option klu` and a 5 ns limit on the time step (`tran 1n T 0 5n`) brought convert8 to 246 s with every code unchanged (53 184 315 446 577 707 838 969 at tt), and convert8 and testmode now use both. The transistor sine and the full-scale deck kept the default solver and step, because their recorded runs were made with it.
+
+The first whole run of `.ci/run` on a clean clone with an empty HOME took about 19 minutes on 8 cores: about a minute for the logic library and the unit tests (27 passed, 0 failed), and 914 s of wall time in signoff's spec check. It ended SIGNOFF OPEN, with every failed item on the pending list.
+
+With the drawn comparator, the CI run on a clean clone with an empty HOME took 23 minutes 9 seconds of wall time and 92.5 CPU-minutes on 8 cores, while one transistor sine of this record ran beside it: about a minute for the builds, the layout and the unit tests (107 passed, 0 failed), about 10 s for signoff/comparator.toml (DRC, LVS, extraction, noise at three corners, symmetry and the layout fault), ending SIGNOFF PASS, and 1348 s of wall time in the spec check of signoff/necsar.toml, most of it the three testmode runs of about 21 minutes each. It ended SIGNOFF OPEN, with every failed item on the pending list.
