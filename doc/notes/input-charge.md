@@ -49,4 +49,6 @@ The latch clock is held high in the bench. In the converter the latch also fires
 
 ## Together with the gate's injection
 
-The sampling gate's differential injection at tt is compressive (inject_nonlinearity_lsb = -0.087 from tgate_inject), and the input charge is expansive, so the two nearly cancel there. Adding the two curves at the nine injection levels, as a hand estimate that treats both as errors in the held differential voltage, gives 0.004 LSB at tt, -0.048 LSB at ss_cold and -0.022 LSB at ff_hot. A cubic that departs by 0.05 LSB at ±0.8 V puts the third harmonic near -80 dBc, so neither effect explains a third harmonic near -65 dBc at ss_cold.
+With the first sampling gate (nfet 8/0.15), the gate's differential injection at tt was compressive (inject_nonlinearity_lsb = -0.087 from tgate_inject), and the input charge is expansive, so the two nearly cancelled there. Adding the two curves at the nine injection levels, as a hand estimate that treats both as errors in the held differential voltage, gives 0.004 LSB at tt, -0.048 LSB at ss_cold and -0.022 LSB at ff_hot. A cubic that departs by 0.05 LSB at ±0.8 V puts the third harmonic near -80 dBc, so neither effect explains a third harmonic near -65 dBc at ss_cold.
+
+The body-switched gate that followed reads -0.024, -0.037 and 0.067 LSB of injection departure at ss_cold, tt and ff_hot, so that cancellation no longer holds, and neither effect needs it.
