@@ -19,13 +19,7 @@ proc inject::measure {path} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] == 1} {
-        set path [lindex $argv 0]
-    } elseif {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
-        set path [file join $::env(SIGNOFF_DIR) inject.txt]
-    } else {
-        set path inject.txt
-    }
+    set path [rows::input $argv inject.txt]
     if {[catch {inject::measure $path} result]} {
         puts stderr "inject.tcl: $result"
         exit 1

@@ -4,31 +4,17 @@
 # on the command line) and prints inl_lsb, the worst code distance from the
 # least-squares line, and gain_lsb, the line's slope in codes per 1.5625 mV.
 
+source [file join [file dirname [file normalize [info script]]] rows.tcl]
+
 namespace eval inl {
     variable lsb_v [expr {1.6 / 1024.0}]
     variable rows_expected 8
 }
 
 proc inl::read_rows {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-
     set rows {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[llength $line] != 2} {
-            error "$path:$number: expected 'vin_v code', got '$line'"
-        }
-        lassign $line vin code
+    foreach row [rows::read $path "'vin_v code'"] {
+        lassign $row number vin code
         if {![string is double -strict $vin]} {
             error "$path:$number: input '$vin' is not a number"
         }
@@ -97,13 +83,7 @@ proc inl::measure {path} {
 }
 
 if {[info script] eq $::argv0} {
-    if {[llength $::argv] == 1} {
-        set path [lindex $::argv 0]
-    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
-        set path [file join $::env(SIGNOFF_DIR) codes.txt]
-    } else {
-        set path codes.txt
-    }
+    set path [rows::input $::argv codes.txt]
     if {[catch {inl::measure $path} result]} {
         puts stderr "inl: $result"
         exit 1

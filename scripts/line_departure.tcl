@@ -1,5 +1,7 @@
 # Least-squares line through a curve and its worst signed departure from it
 
+source [file join [file dirname [file normalize [info script]]] rows.tcl]
+
 namespace eval line_departure {
     # differential input of one code, in volts
     variable lsb_v [expr {1.6 / 1024.0}]
@@ -14,27 +16,12 @@ proc line_departure::number {value what} {
 
 # Two-column rows "x y" of a file, as two lists
 proc line_departure::read_rows {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-
     set xs {}
     set ys {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
-        }
-        if {[catch {llength $line} count] || $count != 2} {
-            error "$path:$number: expected two numbers, got '$line'"
-        }
-        lappend xs [number [lindex $line 0] "$path:$number: x"]
-        lappend ys [number [lindex $line 1] "$path:$number: y"]
+    foreach row [rows::read $path "two numbers"] {
+        lassign $row number x y
+        lappend xs [number $x "$path:$number: x"]
+        lappend ys [number $y "$path:$number: y"]
     }
     if {[llength $xs] < 3} {
         error "$path holds [llength $xs] rows, a line needs at least three"

@@ -4,30 +4,16 @@
 # $SIGNOFF_DIR or the file named on the command line, and prints sndr_db,
 # sfdr_dbc, hd2_dbc, hd3_dbc and enob.
 
+source [file join [file dirname [file normalize [info script]]] rows.tcl]
+
 namespace eval spectrum {
     variable floor_db -300.0
 }
 
 proc spectrum::read_samples {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-
     set samples {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[catch {llength $line} count] || $count != 2} {
-            error "$path:$number: expected 'index value', got '$line'"
-        }
-        lassign $line index value
+    foreach row [rows::read $path "'index value'"] {
+        lassign $row number index value
         if {![string is integer -strict $index] || $index != [llength $samples]} {
             error "$path:$number: index '$index' where [llength $samples] was due"
         }
