@@ -206,6 +206,17 @@ The first run of the crossings, before the comparator was drawn and with the fir
 
 The run was made first on the schematic with the first gate, then again (`make fullscale`) with the extracted comparator and the body-switched gate, and both gave these codes. All four inputs saturate, which is the listed full-scale shortfall (1.6·a Vpp, here about 1.557 Vpp, against the specification's 1.6 Vpp). Codes clip at 0 and 1023 with no wrap.
 
+## Planted faults
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, and each must turn a passing row into a failing one.
+
+| Fault | Patch | Row | What the faulty copy printed |
+|---|---|---|---|
+| fault_layout | pre_p_long_route.patch: pre_p routed round the upper pair row on metal4 | symmetry (comparator) | preamp pair 2.88 % against 0.84 %, with DRC and LVS still clean |
+| fault_circuit | tgate_standard_vt.patch: the gate's switch pair on standard-Vt devices | tgate_on_resistance (necsar) | 7996 Ω at ss_cold against 1000 Ω, where it bites; 961 Ω at tt and 521 Ω at ff_hot still pass |
+
+The figures come from scratch copies of the project with the patch applied (`signoff sim signoff/necsar.toml tgate_ron --corner C`, and `make layout` with `signoff extract` and scripts/symmetry.tcl), and signoff's faults check caught both in the CI run below.
+
 ## CPU time per bench at tt
 
 | Bench | CPU seconds, first converter | CPU seconds, this machine now |
