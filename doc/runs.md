@@ -233,4 +233,4 @@ The same convert8 deck took 456 CPU seconds at tt in this session against 219 in
 
 The first whole run of `.ci/run` on a clean clone with an empty HOME took about 19 minutes on 8 cores: about a minute for the logic library and the unit tests (27 passed, 0 failed), and 914 s of wall time in signoff's spec check. It ended SIGNOFF OPEN, with every failed item on the pending list.
 
-With the drawn comparator, the CI run on a clean clone with an empty HOME took 23 minutes 9 seconds of wall time and 92.5 CPU-minutes on 8 cores, while one transistor sine of this record ran beside it: about a minute for the builds, the layout and the unit tests (107 passed, 0 failed), about 10 s for signoff/comparator.toml (DRC, LVS, extraction, noise at three corners, symmetry and the layout fault), ending SIGNOFF PASS, and 1348 s of wall time in the spec check of signoff/necsar.toml, most of it the three testmode runs of about 21 minutes each. It ended SIGNOFF OPEN, with every failed item on the pending list.
+With the drawn comparator, the last CI run on a clean clone with an empty HOME, on an otherwise idle machine, took 25 minutes 10 seconds of wall time and 105 CPU-minutes on 8 cores: about a minute for the builds, the layout and the unit tests (107 passed, 0 failed), about 10 s for signoff/comparator.toml (DRC, LVS, extraction, noise at three corners, symmetry and the layout fault), ending SIGNOFF PASS, and 1472 s of wall time in the spec check of signoff/necsar.toml, most of it the three testmode runs. It ended SIGNOFF OPEN, with every failed item on the pending list. The run before it took 23 minutes 9 seconds with a transistor sine running beside it, so the spread between runs is a few minutes and the margin to 30 minutes is about five.
