@@ -94,6 +94,21 @@ while k < 9
   let k = k + 1
 end
 
+* each side's level and error, rows for the model
+let k = 0
+while k < 9
+  let level_p = levels[k]
+  let level_n = 2 * vcm_value - level_p
+  let value_p = error_p[k]
+  let value_n = error_n[k]
+  if k = 0
+    echo "$&level_p $&value_p $&level_n $&value_n" > inject_sides.txt
+  else
+    echo "$&level_p $&value_p $&level_n $&value_n" >> inject_sides.txt
+  end
+  let k = k + 1
+end
+
 * P side error at each level
 let k = 0
 foreach name 0p5 0p6 0p7 0p8 0p9 1p0 1p1 1p2 1p3

@@ -56,6 +56,20 @@ while k < 33
   let k = k + 1
 end
 let ron_max_ohm = vecmax(ron)
+
+* level and on-resistance rows for the model
+let k = 0
+while k < 33
+  let level = levels[k]
+  let value = ron[k]
+  if k = 0
+    echo "$&level $&value" > ron.txt
+  else
+    echo "$&level $&value" >> ron.txt
+  end
+  let k = k + 1
+end
+
 let ron_0p5_ohm = ron[0]
 let ron_0p7_ohm = ron[8]
 let ron_0p9_ohm = ron[16]
