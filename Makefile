@@ -2,7 +2,7 @@
 
 TCLSH ?= tclsh
 
-.PHONY: all cosim cdac convert sine-transistors generated unit signoff test clean crossings mismatch fullscale bench layout layout-plot
+.PHONY: all cosim cdac convert sine-transistors generated unit signoff test clean crossings mismatch fullscale bench layout layout-plot plots
 
 all: cosim layout
 
@@ -21,7 +21,11 @@ layout:
 layout-plot: layout
 	$(TCLSH) scripts/plot_layout.tcl
 
-# Recorded run, not in CI: about 52 CPU-minutes at any corner
+# datasheet plots: the model's spectrum and convert8's codes at tt
+plots: cosim layout layout-plot
+	$(TCLSH) scripts/plots.tcl
+
+# Recorded run, not in CI: about 52 CPU-minutes at any corner, then the model on the same inputs
 CORNER ?= tt
 sine-transistors: cosim layout
 	$(TCLSH) scripts/sine_transistors.tcl $(CORNER)

@@ -1,8 +1,9 @@
-# Coherent sine through the whole converter at one corner, with its spectrum figures
+# Coherent sine through the whole converter at one corner, with its spectrum figures,
+# and the behavioural model on the same 64 inputs with its block runs at that corner
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-source [file join $root scripts spectrum.tcl]
+source [file join $root scripts model.tcl]
 
 proc fail {message} {
     puts stderr "sine_transistors: $message"
@@ -38,3 +39,55 @@ foreach name {sndr_db sfdr_dbc hd2_dbc hd3_dbc enob} {
     puts [format "  %-9s %8.2f" $name [dict get $figures $name]]
 }
 puts "  codes     $path"
+
+# The model's block runs at this corner, and its own 4096-point figures
+set model_out [file join $out model]
+set command [list signoff sim signoff/necsar.toml model_sine --corner $corner --samples 0 --out $model_out]
+puts ""
+puts [join $command]
+if {[catch {exec {*}$command 2>@1} output]} {
+    puts $output
+    fail "the model_sine run at $corner failed"
+}
+puts $output
+set parameters [file join $model_out spec model_sine $corner parameters.txt]
+
+# The transistor deck's frame j samples at edge 2 of its frame j + 1, 16.5 + 12 j clock
+# periods from the start of its sine, and the model bench's code j at 30.5 + 12 j.
+set delay_ns [expr {14 * 1e9 / 12e6}]
+set image [file join $out model convert_tb.vvp]
+exec iverilog -g2012 -o $image model/convert_tb.sv model/necsar_model.sv rtl/sar_logic.sv 2>@1
+set transistor_codes {}
+foreach row [rows::read $path "frame and code"] {
+    lappend transistor_codes [lindex $row 2]
+}
+
+# with the model's comparator and sampling noise, then without, as a transient has none
+foreach {label noise} {"model" 1 "model without noise" 0} {
+    set file [file join $out model parameters_$noise.txt]
+    set text [blocks::slurp $parameters]
+    if {!$noise} {
+        regsub -line {^noise_rms .*$} $text {noise_rms 0} text
+        regsub -line {^ktc_scale .*$} $text {ktc_scale 0} text
+    }
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+    set codes [file join $out model codes_$noise.txt]
+    exec vvp -n $image +parameters=$file +points=64 +cycles=7 +amplitude=0.698 +delay=$delay_ns +codes=$codes
+    set model_figures [spectrum::measure $codes 64 7]
+    set differing 0
+    set worst 0
+    foreach a $transistor_codes b [model::read_codes $codes] {
+        if {$a != $b} {
+            incr differing
+        }
+        set worst [expr {max($worst, abs($a - $b))}]
+    }
+    puts ""
+    puts "  $label, same 64 inputs"
+    foreach name {sndr_db sfdr_dbc hd2_dbc hd3_dbc enob} {
+        puts [format "  %-9s %8.2f" $name [dict get $model_figures $name]]
+    }
+    puts "  codes differing from the transistors: $differing of 64, worst $worst"
+}
