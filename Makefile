@@ -2,7 +2,7 @@
 
 TCLSH ?= tclsh
 
-.PHONY: all cosim cdac convert sine-transistors generated unit signoff test clean crossings mismatch fullscale bench layout layout-plot plots
+.PHONY: all cosim cdac convert sine-transistors generated unit signoff test clean crossings mismatch fullscale bench layout layout-plot plots flow
 
 all: cosim layout
 
@@ -20,6 +20,10 @@ layout:
 
 layout-plot: layout
 	$(TCLSH) scripts/plot_layout.tcl
+
+# the logic through the stock OpenROAD flow, timed and simulated as routed
+flow:
+	$(TCLSH) scripts/flow.tcl
 
 # datasheet plots: the model's spectrum and convert8's codes at tt
 plots: cosim layout layout-plot

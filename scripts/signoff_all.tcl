@@ -1,8 +1,12 @@
-# signoff run, whole, on every configuration in signoff/
+# signoff run, whole, on every configuration in signoff/, side by side
+#
+# The converter's configuration takes every core. The others are short, so each
+# runs beside it on one core of its own rather than after it.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
+set main signoff/necsar.toml
 set configurations {}
 foreach path [lsort [glob -nocomplain signoff/*.toml]] {
     if {![string match *.limits.toml $path]} {
@@ -13,14 +17,40 @@ if {[llength $configurations] == 0} {
     puts stderr "signoff_all: no configuration in signoff/"
     exit 1
 }
+if {[catch {exec nproc} cores]} {
+    set cores 8
+}
 
-set failures 0
-foreach path $configurations {
-    puts "== signoff run $path"
-    set status [catch {exec signoff run $path >@stdout 2>@stderr}]
-    if {$status} {
-        puts "== $path: signoff exited with an error"
+proc finish {path channel} {
+    global output running failures
+    append output($path) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel}]} {
+        append output($path) "== $path: signoff exited with an error\n"
         incr failures
     }
+    incr running -1
+}
+
+set failures 0
+set running 0
+foreach path $configurations {
+    set share [expr {$path eq $main ? $cores : 1}]
+    set output($path) ""
+    set channel [open |[list signoff run $path -j $share 2>@1] r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list finish $path $channel]
+    incr running
+}
+while {$running > 0} {
+    vwait running
+}
+
+foreach path $configurations {
+    puts "== signoff run $path"
+    puts -nonewline $output($path)
 }
 exit [expr {$failures > 0}]
