@@ -111,8 +111,8 @@ Review of the first converter
 The landed converter was read as at a design review (every cell, bench, the
 logic and the recorded runs), and so was the plan for the drawn comparator and
 the behavioural model. This added R10 to R21, again by reading and hand
-estimates except where a run is named. R17 to R19 are answered by the model,
-which is not built yet, and stay on the pending list with it.
+estimates except where a run is named. R17 to R19 are answered by the
+behavioural model and its benches.
 
 .. list-table::
    :header-rows: 1
@@ -194,17 +194,24 @@ which is not built yet, and stay on the pending list with it.
      - high
      - The model's front end was linear by construction, so it would print
        an SFDR that the circuit misses at ss_cold.
-     - The model takes tau(v) from tgate_ron, the nine-level injection and
-       the input charge curve.
-     - Not built yet: the behavioural model is on the pending list.
+     - The model tracks each input with tau(v) = (Ron(v) + rsrc) C_top from
+       tgate_ron's 33 levels, adds the injection of tgate_inject at nine
+       levels on each side and the comparator's input charge departure of
+       input_charge, all from block runs at the same corner and seed.
+     - model_sine's sfdr and hd2_below_hd3 rows (five seeds at tt) and
+       sndr at every corner in CI; tests/model.test (tracking lag, injection
+       and charge signs); ``make sine-transistors`` at tt and ss_cold with
+       the model on the same 64 inputs (doc/runs.md).
    * - R18
      - medium
      - A one-unit array slip moves SNDR by about 0.5 dB, inside the margin,
        and a fault that only rewrites the build copy of cdac.spice is
        caught by the general rebuilt check.
-     - The model fault is a slip worth well over the margin, typed out into
+     - The model fault is a slip worth well over the margin (half a of C6
+       with 32 units, tests/faults/cdac_half_c6.patch), typed out into
        cells/cdac.spice by its build.
-     - Not built yet: fault_circuit_model is on the pending list.
+     - fault_circuit_model in CI, caught by sndr at every corner (26.5 dB
+       at tt, doc/runs.md).
    * - R19
      - medium
      - CI grows past 30 minutes once the comparator configuration, the

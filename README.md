@@ -14,10 +14,14 @@ The path stays symmetric from the sampling switches to the latch, so the transfe
 
 ## Results
 
-The comparator core is drawn in Magic and every bench that holds it simulates its extracted netlist (capacitance only). The rest of the converter is the schematic with junction areas and estimated wire loads. No figure comes from the behavioural model, which is not written yet. The Source column says which netlist the comparator was, and the Run column the run that printed the figure.
+The comparator core is drawn in Magic and every bench that holds it simulates its extracted netlist (capacitance only). The rest of the converter is the schematic with junction areas and estimated wire loads. The SNDR and the spectral rows come from the behavioural model, model/necsar_model.sv, which takes its figures from block runs at the same corner (the array, the gate, the comparator) and wraps the RTL itself. The Source column says whether a figure comes from the model, the schematic or the extracted comparator, and the Run column the run that printed it. doc/datasheet.md has the full table, the timing, the area and the test-mode procedure.
 
 | Parameter | ss_cold | tt | ff_hot | Limit | Source | Run |
 |---|---|---|---|---|---|---|
+| SNDR, -1 dBFS near 100 kHz at 1 MS/s (dB) | 60.65 | 60.54 | 60.57 | ≥ 56 | model | CI, model_sine |
+| SFDR, nominal devices (dBc) | 81.1 | 76.6 | 83.6 | ≥ 66 with mismatch (stretch) | model | CI, model_sine |
+| HD2 below HD3, nominal devices (dB) | 7.6 | 18.4 | 8.4 | ≥ 15 with mismatch (stretch) | model | CI, model_sine |
+| Model codes against transistor codes, eight inputs (LSB) | 0 | 0 | 1 | ≤ 1 | model, extracted comparator | CI, model_agree |
 | Worst code distance from the least-squares line, eight inputs over ±0.7 V (LSB) | 0.40 | 0.46 | 0.45 | ≤ 3 | extracted comparator | CI, convert8 |
 | Fitted gain (codes per 1.5625 mV) | 1.018 | 1.022 | 1.027 | 0.995 to 1.035 | extracted comparator | CI, convert8 |
 | Current from vdd, vrefp and vrefn while converting (µA) | | 58.8 | | ≤ 200 at tt | extracted comparator | CI, convert8 |
@@ -32,6 +36,10 @@ The comparator core is drawn in Magic and every bench that holds it simulates it
 | MSB half settling to 0.1 LSB (ns) | 14.2 | 7.83 | 4.94 | ≤ 30 (plan) | schematic | cdac_settle |
 | Transistor sine, 64 codes: SNDR (dB) | 61.1 | 61.1 | 61.3 | | extracted comparator | `make sine-transistors` |
 | Transistor sine, 64 codes: HD3 (dBc) | -85.5 | -89.8 | -84.1 | | extracted comparator | `make sine-transistors` |
+| Logic bench on the model, failed checks | | 0 | | 0 | model and RTL | CI, logic_bench |
+| Outputs unknown after reset | | 0 | | 0 | RTL, Icarus | CI, reset_test |
+| Routed logic: violations, worst setup and hold slack (ns) | | 0, 1.65, 0.27 | | 0, ≥ 0, ≥ 0 | routed layout, four library corners, 5 % derate | CI, flow |
+| Logic bench on the routed netlist, failed checks | | 0 | | 0 | routed netlist, the kit's cell models | CI, flow |
 
 "CI" is the `signoff run` of `.ci/run` on a clean clone, and the other runs are `signoff sim CONFIG BENCH --corner C` as doc/runs.md records them. The offset row is judged at the typical process corner at both temperature ends, with the row's own 30 fixed seeds, and the extracted core adds a systematic offset of 0.2 mV to 0.7 mV that moves every transition alike. The transistor sine has no device noise, so its SNDR is quantisation and distortion only. The comparator core measures 18.67 µm by 51.76 µm (966 µm², doc/comparator_layout.png). The full scale is 1.6 a Vpp, where a = C/(C + Cp) is the top-plate attenuation (0.98 at tt, from the fitted gain), so it is about 2 % short of the specification's 1.6 Vpp, and ±0.78 V already clips at ff_hot. doc/runs.md gives the operating points, the test-mode brackets, the crossings, the mismatch runs and the CPU time of each bench.
 
@@ -48,9 +56,12 @@ Longer runs are make targets whose results are recorded in doc/runs.md.
 | `make crossings` | the shortest bench of each block and convert8 at five crossings of the supply, temperature and process ranges (records/crossings.toml) |
 | `make mismatch` | the comparator offset at ss_cold and ff_hot, the latch alone and convert8 with five seeds (records/mismatch.toml) |
 | `make fullscale` | conversions at ±0.78 V and ±0.80 V at ff_hot |
-| `make sine-transistors CORNER=ss_cold` | 64 back-to-back conversions of a coherent sine on the transistors, with SNDR, SFDR, HD2 and HD3 |
+| `make sine-transistors CORNER=ss_cold` | 64 back-to-back conversions of a coherent sine on the transistors, with SNDR, SFDR, HD2 and HD3, and the model on the same inputs |
+| `make bench BENCH=model_sine CORNER=tt` | the model's block runs and its 4096-point sine at one corner |
+| `make flow` | the SAR logic through the stock OpenROAD flow (flow/), timed at four library corners and simulated as routed |
+| `make plots` | doc/model_spectrum.png and doc/convert8_codes.png, each captioned with its run |
 
-The project needs these tools on the PATH: ngspice 45 with d_cosim and vlnggen, Verilator, Icarus Verilog, Magic, Netgen, KLayout, tclsh 8.6 with tcltest, and `signoff`, with the kit under $PDK_ROOT. `signoff` is the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is listed, with its reason, in signoff/pending, the one list of what is not met or not built yet.
+The project needs these tools on the PATH: ngspice 45 with d_cosim and vlnggen, Verilator, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with the stock flow under $FLOW_HOME, gnuplot, tclsh 8.6 with tcltest, and `signoff`, with the kit under $PDK_ROOT. `.ci/run` installs the Debian packages among them (tcl, make, iverilog, g++, gnuplot-nox). The stock flow reads rtl/sar_logic.sv with its own Verilog reader, so no SystemVerilog plugin is needed. `signoff` is the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is listed, with its reason, in signoff/pending, the one list of what is not met or not built yet.
 
 ## Pins
 
@@ -74,9 +85,11 @@ The project needs these tools on the PATH: ngspice 45 with d_cosim and vlnggen, 
 | cells/ | one subcircuit a file; cdac.spice is typed out by cdac.tcl, everything else is hand-written |
 | layout/ | comparator.tcl, the Magic script that draws the comparator core from the kit's device generators |
 | rtl/ | sar_logic.sv and the d_cosim wrapper necsar_cosim.v |
+| model/ | the behavioural model necsar_model.sv, its conversion bench and the self-checking logic bench |
+| flow/ | the stock OpenROAD flow's configuration, constraints and timing scripts for the SAR logic |
 | benches/ | ngspice testbenches, one per figure group |
 | scripts/ | Tcl scripts behind the Makefile targets and the bench post-processing |
 | tests/ | tcltest unit tests, the Icarus logic bench, test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | records/ | configurations for the recorded runs outside CI (crossings, mismatch, full scale) |
-| doc/ | design review table, recorded runs and design notes |
+| doc/ | datasheet, design review table, recorded runs and design notes |

@@ -1,0 +1,142 @@
+# necsar datasheet
+
+necsar is a 10-bit, 1 MS/s fully differential SAR ADC on SKY130 for the I or Q baseband of a low-IF receiver. The input is sampled on the top plates of two binary arrays of cap_mim_m3_1 units through CMOS transmission gates, and ten comparisons against those arrays give the code. The comparator is an nfet_01v8_lvt preamplifier followed by a StrongARM latch with an SR latch, biased from a 10 µA input. The SAR control is synthesised SystemVerilog on sky130_fd_sc_hd.
+
+The path is symmetric from the sampling gates to the latch. Every bit trial moves the two top plates by equal and opposite steps, so the comparator's input common mode stays at the sampled 0.9 V and the transfer is odd, which cancels the even harmonics.
+
+Every figure below names the run that printed it and says whether it comes from the behavioural model, the schematic or an extracted layout. The comparator core is drawn and extracted (capacitance only), and every transistor bench simulates that extraction. The rest of the converter is the schematic with junction areas and estimated wire loads. "CI" is `signoff run` on every configuration, as `.ci/run` does it on a clean clone.
+
+## Functions
+
+**Normal conversion.** A frame starts at the first rising clock edge with start high (edge 0). The gates track the input for two cycles and open at edge 2, the comparator decides the MSB after the following falling edge, and each of the next nine rising edges registers a decision and switches the next smaller capacitor pair. Edge 12 registers the LSB, loads code and strobes done for one cycle. With start held high, edge 12 is also edge 0 of the next frame, so conversions follow every 12 cycles (1 MS/s at 12 MHz). Inputs beyond the full scale give 0 or 1023, never a wrapped code. Reset aborts a frame without a strobe.
+
+**Test mode (DAC force).** test_en and force_code are latched at edge 0. A test frame samples as a normal one, and from edge 3 the array holds the state in which a normal conversion decides the transition into code K = force_code. cmp_out carries the comparator's registered decision and is read when done strobes at edge 12: it is 1 when the input lies above K's transition. code keeps the value of the last normal frame. For K = 0 the array stays at its start, as for K = 512, because code 0 has no transition below it.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vinp, vinn | analog in | differential input, 0.9 V ± 0.4 V each, driven through 100 Ω per pin |
+| vrefp, vrefn | analog in | 1.3 V and 0.5 V references, each from a 10 Ω source |
+| ibias | analog in | 10 µA bias current into the pin |
+| vdd, vss | supply | 1.7 V to 1.9 V |
+| clk | in | 12 MHz conversion clock |
+| reset | in | active high, asserts asynchronously, released on a clock edge |
+| start | in | a frame starts at the first rising edge with start high |
+| test_en | in | test mode for the frame, latched at edge 0 |
+| force_code[9:0] | in | code whose transition a test frame decides, latched at edge 0 |
+| code[9:0] | out | result of the last normal frame |
+| done | out | one-cycle strobe at edge 12 of every frame that ran to its end |
+| cmp_out | out | registered comparator decision in a test frame, 0 otherwise |
+
+## Frame timing
+
+| Rising edge | Sampling gates | Array | Comparator (after the following falling edge) | Logic |
+|---|---|---|---|---|
+| 0 | close | all halves to their start | ignored | latches test_en and force_code |
+| 1 | closed | start | ignored | |
+| 2 | open | start | decides d9 on the held sample | |
+| 3 to 11 | open | switches C(11−n) by d(12−n) | decides d(11−n) | registers d(12−n) |
+| 12 | close if start is high (edge 0 of the next frame) | back to start | | registers d0, loads code, done high for one cycle |
+
+The sample is taken when the gates open at edge 2, and its code appears at edge 12, ten cycles (833 ns) later. code and done change together just after edge 12, and code holds until edge 12 of the next normal frame. The flow's constraints give the pins of the logic half a cycle to be read, so a receiver takes code and done at the falling edge after edge 12. start, test_en and force_code must be steady from half a cycle before edge 0 until after it.
+
+## Operating conditions
+
+| Condition | Min | Typ | Max |
+|---|---|---|---|
+| vdd (V) | 1.7 | 1.8 | 1.9 |
+| Temperature (°C) | -40 | 27 | 85 |
+| vrefp, vrefn (V) | | 1.3, 0.5 | |
+| Input common mode (V) | | 0.9 | |
+| Source impedance per input pin (Ω) | | 100 | |
+| ibias (µA) | | 10 | |
+| Clock (MHz), 1 ns edges | | 12 | |
+
+The corners are ss_cold (ss, 1.7 V, -40 °C, high R and C), tt (1.8 V, 27 °C) and ff_hot (ff, 1.9 V, 85 °C, low R and C). `make crossings` also ran the shortest bench of every block and the eight-input conversion at five crossings of these ranges (doc/runs.md), and every row held there.
+
+## Characteristics
+
+Min and max are over the three corners and typ is tt.
+
+| Parameter | Min | Typ | Max | Limit | Source | Run |
+|---|---|---|---|---|---|---|
+| SNDR, -1 dBFS near 100 kHz at 1 MS/s (dB) | 60.54 | 60.54 | 60.65 | ≥ 56 | model | model_sine |
+| ENOB (bits) | 9.76 | 9.76 | 9.78 | | model | model_sine |
+| SFDR, nominal devices (dBc) | 76.6 | 76.6 | 83.6 | ≥ 66 with mismatch (stretch) | model | model_sine |
+| HD2 below HD3, nominal devices (dB) | 7.6 | 18.4 | 18.4 | ≥ 15 with mismatch (stretch) | model | model_sine |
+| Model codes against transistor codes, eight inputs (LSB) | 0 | 0 | 1 | ≤ 1 | model and extracted comparator | model_agree |
+| Worst code distance from the least-squares line, eight inputs over ±0.7 V (LSB) | 0.40 | 0.46 | 0.46 | ≤ 3 | extracted comparator | CI, convert8 |
+| Gain (codes per 1.5625 mV) | 1.018 | 1.022 | 1.027 | | extracted comparator | CI, convert8 |
+| Current from vdd, vrefp and vrefn, logic excluded (µA) | | 58.8 | | ≤ 200 at tt | extracted comparator | CI, convert8 |
+| Forced flip against normal transition, K = 8, 512, 1016 (LSB) | 0 | 0 | 0 | ≤ 1 | extracted comparator | CI, testmode |
+| Preamp input-referred noise, .noise estimate (µV rms) | 110.6 | 134.5 | 156.1 | ≤ 300 | extracted | CI, noise |
+| Comparator offset sigma, 30 seeds, at -40 °C and 85 °C (mV) | | 3.07, 3.03 | | ≤ 5 | extracted | CI, offset |
+| Comparator decision at 1 mV overdrive (ns) | 1.06 | 1.17 | 1.51 | ≤ 20 at ss_cold | extracted | CI at ss_cold, `signoff sim` at tt and ff_hot |
+| Sampling gate on-resistance, worst over 0.5 V to 1.3 V (Ω) | 217 | 295 | 431 | ≤ 1000 | schematic | CI, tgate_ron |
+| Top-plate attenuation a | 0.9786 | 0.9827 | 0.9857 | | schematic, extracted comparator | model_sine block run |
+| Full scale 1.6·a (Vpp differential) | 1.566 | 1.572 | 1.577 | 1.6 | schematic, extracted comparator | model_sine block run |
+| Logic bench on the model, failed checks | | 0 | | 0 | model and RTL | CI, logic_bench |
+| Logic bench on the routed netlist, failed checks | | 0 | | 0 | routed netlist | CI, flow |
+| Outputs unknown after reset | | 0 | | 0 | RTL, Icarus | CI, reset_test |
+| Routed logic: violations, setup and hold slack (ns) | | 0, 1.65, 0.27 | | 0, ≥ 0, ≥ 0 | routed layout | CI, flow |
+
+The SNDR is the model's, with the comparator's noise taken from the .noise estimate (ngspice has no periodic noise analysis) and the array's kT/C noise from its measured capacitance. The model takes every figure from block runs that its bench makes at the same corner: the half weights, attenuation and plate capacitance from the array with its switches, open gates and comparator load driven differentially (benches/cdac_weights.sp), the on-resistance over 33 levels, the injection at nine levels, the comparator offset by bisection, the noise, and the comparator's input charge. Its codes agree with the transistors within one code on convert8's eight inputs at every corner. The HD3 of the model is set mostly by the comparator's input charge at tt and by the gate's injection and tracking at the other corners. The HD2 of the nominal model lies in the noise of its 4096-point record, so the second harmonic figure is that noise, not a distortion product.
+
+The routed logic is timed at four library corners of sky130_fd_sc_hd (ss at 1.6 V at -40 °C and 100 °C, ff at 1.95 V at -40 °C and 100 °C) with a 5 % derate, and the worst figures are given.
+
+## Full scale
+
+With top-plate sampling and references 0.8 V apart, the array's steps are attenuated by a = C/(C + Cp) while the sampled input is not, so the full scale is 1.6·a Vpp differential. a is 0.9857 at ss_cold, 0.9827 at tt and 0.9786 at ff_hot, which gives 1.577, 1.572 and 1.566 Vpp. The gate's injection, which grows with the input, adds about 0.4 % more gain, so the fitted gain of convert8 is 1.018 to 1.027 codes per LSB and the usable range is slightly smaller again. The specification's 1.6 Vpp is therefore not met. ±0.78 V and ±0.80 V already clip at ff_hot (`make fullscale`). This shortfall is listed in signoff/pending.
+
+## Power and figure of merit
+
+The converter draws 58.8 µA from vdd, vrefp and vrefn together at tt while converting, the logic excluded (CI, convert8, extracted comparator), which is 106 µW at 1.8 V. With the model's ENOB of 9.76 at tt (model_sine, CI), the Walden figure of merit P / (2^ENOB · fs) is 122 fJ per conversion step, the logic excluded.
+
+## Area
+
+| Block | Area (µm²) | Basis |
+|---|---|---|
+| Comparator core (preamp, StrongARM, SR latch, bias mirror) | 966 | drawn, 18.67 µm × 51.76 µm (doc/comparator_layout.png) |
+| Capacitor arrays, two sides of 1024 units of 1.5 µm × 1.5 µm | 17 000 | estimate: a 2.5 µm unit pitch with a ring of dummies and the top-plate routing |
+| Bottom-plate switches and DAC drivers | 600 | estimate |
+| Sampling gates and phase driver, with the gate's deep n-well | 400 | estimate |
+| SAR logic | 10 800 | placed and routed by the flow at 30 % utilisation (CI, flow) |
+| Total | about 30 000 | estimate |
+
+Only the comparator is drawn. The array, switches, gates and drivers are schematic, and their areas are estimates.
+
+## Test-mode procedure
+
+A production tester finds the transition into a code K with a few forced frames instead of a histogram. Each frame takes 12 clock cycles (1 µs at 12 MHz), and frames can follow back to back as long as the input is steady from edge 0 to edge 2 of each frame. In our testbench the input moves during the bit trials of the frame before.
+
+1. Assert reset, release it, and hold start high. Keep test_en low.
+2. Measure the gain. Convert at -0.6 V and +0.6 V differential and take the slope g in codes per 1.5625 mV and the code at the middle. The real transitions lie closer to the middle than the ideal points (K − 512) LSB by the gain, about 10 LSB near the ends.
+3. Place the bracket. Convert once at the input where the measured line puts K's transition. From that code c, the transition lies between vin + (K − c − 2.5) LSB/g and vin + (K − c + 1.5) LSB/g, a 4 LSB bracket.
+4. Set test_en high and force_code to K before edge 0 of the next frame, and keep them there.
+5. Check the bracket. One forced frame at each end must give cmp_out 0 at the lower end and 1 at the upper end when done strobes.
+6. Bisect. Four more forced frames halve the bracket to 1/4 LSB, each moving the end whose cmp_out matched.
+7. Set test_en low again to return to normal conversion.
+
+A code takes seven frames after the two gain frames (one conversion and six forced frames), 7 µs at 12 MHz. The method works at every code including the ends. On the transistors the forced flip matched the normal transition exactly for K = 8, 512 and 1016 at every corner (CI, testmode, extracted comparator, bracket_misses 0), and the logic bench checks the forced array state of every K from 0 to 1023 on the model (CI, logic_bench).
+
+## Plots
+
+The model's spectrum at tt, 4096 codes of a -1 dBFS sine at 99.85 kHz (409 cycles), from `make plots`:
+
+![Model spectrum at tt](model_spectrum.png)
+
+The eight codes of convert8 on the transistors at tt, with their least-squares line and residuals, from `make plots`:
+
+![convert8 codes at tt](convert8_codes.png)
+
+The drawn comparator core, from `make layout-plot`:
+
+![Comparator layout](comparator_layout.png)
+
+## Limits of this datasheet
+
+- The full scale is 1.566 to 1.577 Vpp, short of the specification's 1.6 Vpp (signoff/pending).
+- The SNDR, SFDR and harmonics are the model's. The one whole-converter dynamic check on the transistors is 64 conversions of a sine (`make sine-transistors`, doc/runs.md), which has no device noise and whose harmonic bins hold the quantisation error of 64 codes.
+- Noise figures are .noise estimates.
+- Only the comparator core is drawn.
