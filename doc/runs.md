@@ -206,6 +206,41 @@ The first run of the crossings, before the comparator was drawn and with the fir
 
 The run was made first on the schematic with the first gate, then again (`make fullscale`) with the extracted comparator and the body-switched gate, and both gave these codes. All four inputs saturate, which is the listed full-scale shortfall (1.6·a Vpp, here about 1.557 Vpp, against the specification's 1.6 Vpp). Codes clip at 0 and 1023 with no wrap.
 
+## Behavioural model
+
+model_sine and model_agree are command benches (scripts/model.tcl). Each run first simulates its blocks at its own corner and seed through signoff's header and netlist, each in a folder of its own (blocks/): benches/cdac_weights.sp for the 36 half weights, the attenuation and the plate capacitance, tgate_ron for the on-resistance at 33 levels, tgate_inject for each side's injection at nine levels, offset for the comparator offset by bisection, noise for the .noise estimate, and input_charge for the comparator's charge departure. It writes parameters.txt from them and runs model/necsar_model.sv in Icarus. The comparator in every block run is the extracted core. The figures below are `signoff sim` runs with nominal devices, from a scratch configuration that includes signoff/necsar.toml and the same bench entries.
+
+| Block figure | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| Attenuation a, P side | 0.98568 | 0.98273 | 0.97867 |
+| Plate capacitance a side (pF) | 7.054 | 5.674 | 4.503 |
+| MSB half weight (LSB of the 1024-unit side) | 252.3 | 251.6 | 250.5 |
+| Comparator offset (mV) | 0.269 | 0.659 | 0.220 |
+| Comparator noise, .noise estimate (µV rms) | 110.6 | 134.5 | 156.1 |
+
+model_sine converts 4096 back-to-back frames of a sine of 409 cycles (99.85 kHz) at -1 dBFS of the converter's own full scale (0.8·a·10^(-1/20) V peak differential) and takes its spectrum with scripts/spectrum.tcl.
+
+| Model figure | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| sndr_db | 60.65 | 60.54 | 60.57 |
+| sfdr_dbc | 81.10 | 76.64 | 83.57 |
+| hd2_dbc | -91.24 | -95.06 | -95.61 |
+| hd3_dbc | -83.67 | -76.64 | -87.22 |
+| hd2_below_hd3_db | 7.57 | 18.42 | 8.39 |
+| enob | 9.78 | 9.76 | 9.77 |
+
+The ideal 10-bit converter gives 60.96 dB at -1 dBFS, so the comparator's noise and the array's kT/C noise cost 0.3 to 0.4 dB. At tt the third harmonic comes mostly from the comparator's input charge. Scratch runs of the model with tables left out of the same parameter file gave -79.3 dBc without the charge alone, -77.7 dBc without the on-resistance, -82.2 dBc without the on-resistance and the charge, and -90.0 dBc without the injection as well, where the last is the quantisation and noise of the record. The second harmonic of the nominal model lies in the noise of the record (about -94 dBc a bin), so hd2_below_hd3_db says little until mismatch gives the second harmonic a real size.
+
+model_agree runs benches/convert8.sp on the transistors beside the model on the same eight inputs.
+
+| Corner | Transistor codes | Model codes | agree_lsb |
+|---|---|---|---|
+| ss_cold | 55 186 316 446 576 707 837 967 | 55 186 316 446 576 707 837 967 | 0 |
+| tt | 53 184 315 446 577 707 838 969 | 53 184 315 446 577 707 838 969 | 0 |
+| ff_hot | 51 183 314 446 577 708 840 971 | 51 183 314 446 577 709 840 971 | 1 |
+
+The first weights bench drove both arrays in common mode and put the model two codes off at the ends (doc/notes/model-attenuation.md). A run of model_sine takes about 100 CPU seconds (60 s of block runs, 40 s of model), and one of model_agree about 240 s at tt, most of it the transistor conversion.
+
 ## Planted faults
 
 Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, and each must turn a passing row into a failing one.
