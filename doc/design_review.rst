@@ -243,5 +243,7 @@ behavioural model and its benches.
        rails when it opens. The worst on-resistance at ss_cold fell to
        431 Ohm.
      - ``make sine-transistors CORNER=C``: HD3 of -85.5, -89.8 and
-       -84.1 dBc at ss_cold, tt and ff_hot (doc/notes/sine-hd3-ss-cold.md);
-       tgate_on_resistance at every corner in CI.
+       -84.1 dBc at ss_cold, tt and ff_hot (doc/notes/sine-hd3-ss-cold.md),
+       and the model on the same inputs within one code of the transistors
+       at tt and ss_cold (doc/runs.md); tgate_on_resistance at every corner
+       in CI.

@@ -67,12 +67,14 @@ Min and max are over the three corners and typ is tt.
 | HD2 below HD3, nominal devices (dB) | 7.6 | 18.4 | 18.4 | ≥ 15 with mismatch (stretch) | model | model_sine |
 | Model codes against transistor codes, eight inputs (LSB) | 0 | 0 | 1 | ≤ 1 | model and extracted comparator | model_agree |
 | Worst code distance from the least-squares line, eight inputs over ±0.7 V (LSB) | 0.40 | 0.46 | 0.46 | ≤ 3 | extracted comparator | CI, convert8 |
-| Gain (codes per 1.5625 mV) | 1.018 | 1.022 | 1.027 | | extracted comparator | CI, convert8 |
+| Gain (codes per 1.5625 mV) | 1.018 | 1.022 | 1.027 | 0.995 to 1.035 | extracted comparator | CI, convert8 |
 | Current from vdd, vrefp and vrefn, logic excluded (µA) | | 58.8 | | ≤ 200 at tt | extracted comparator | CI, convert8 |
 | Forced flip against normal transition, K = 8, 512, 1016 (LSB) | 0 | 0 | 0 | ≤ 1 | extracted comparator | CI, testmode |
+| Bracket ends that miss the transition or the flip, three codes | 0 | 0 | 0 | 0 | extracted comparator | CI, testmode |
 | Preamp input-referred noise, .noise estimate (µV rms) | 110.6 | 134.5 | 156.1 | ≤ 300 | extracted | CI, noise |
 | Comparator offset sigma, 30 seeds, at -40 °C and 85 °C (mV) | | 3.07, 3.03 | | ≤ 5 | extracted | CI, offset |
 | Comparator decision at 1 mV overdrive (ns) | 1.06 | 1.17 | 1.51 | ≤ 20 at ss_cold | extracted | CI at ss_cold, `signoff sim` at tt and ff_hot |
+| Capacitance imbalance of the comparator's differential nets, worst pair (%) | | 0.66 | | ≤ 0.84 | extracted | CI, symmetry (comparator configuration) |
 | Sampling gate on-resistance, worst over 0.5 V to 1.3 V (Ω) | 217 | 295 | 431 | ≤ 1000 | schematic | CI, tgate_ron |
 | Top-plate attenuation a | 0.9786 | 0.9827 | 0.9857 | | schematic, extracted comparator | model_sine block run |
 | Full scale 1.6·a (Vpp differential) | 1.566 | 1.572 | 1.577 | 1.6 | schematic, extracted comparator | model_sine block run |

@@ -159,6 +159,19 @@ The row's limit of 0.84 % comes from scratch copies of the offset bench at tt wi
 
 With the first gate the same run at ss_cold gave 59.48 dB of SNDR and -65.20 dBc of HD3 (review case R21, doc/notes/sine-hd3-ss-cold.md). The largest spur is now a high bin of the quantisation error, not a low harmonic. Each run took 51 to 53 CPU-minutes.
 
+`make sine-transistors` also runs model_sine at the same corner and then the model on the same 64 inputs, sampled at the same instants of the sine, once with its comparator and kT/C noise and once without, since a transient has none. The runs at tt and ss_cold were repeated for this record, and the transistor figures above came out the same.
+
+| Corner | Run | sndr_db | sfdr_dbc | hd2_dbc | hd3_dbc | Codes that differ from the transistors' |
+|---|---|---|---|---|---|---|
+| tt | transistors | 61.11 | 70.42 | -78.07 | -89.79 | |
+| tt | model | 60.07 | 68.07 | -75.36 | -76.35 | 16 of 64, by one code |
+| tt | model without noise | 60.94 | 67.94 | -80.74 | -72.31 | 16 of 64, by one code |
+| ss_cold | transistors | 61.13 | 69.34 | -88.09 | -85.52 | |
+| ss_cold | model | 60.87 | 69.00 | -76.31 | -76.57 | 18 of 64, by one code |
+| ss_cold | model without noise | 60.77 | 70.04 | -79.66 | -72.87 | 15 of 64, by one code |
+
+No code differs by more than one. The harmonic bins of 64 codes hold the quantisation error of the record, about -77 dBc a bin, so neither the transistors' HD3 nor the model's can be read below about -75 dBc from this record. Moving the sampling instant of the model without noise in steps of 1 ns over 4 ns moved its 64-point HD3 at tt between -70.7 and -80.5 dBc with every code still within one of the transistors'. The model's own 4096-point record puts HD3 at -76.6 dBc at tt and -83.7 dBc at ss_cold, and both stay below the stretch SFDR row's -66 dBc. The codes the model makes one lower than the transistors at tt outnumber those it makes one higher by 14 to 2, which is a shift of about 0.2 LSB between the two in this record, while convert8's eight DC codes agree exactly.
+
 ## Crossings of the ranges
 
 `make crossings` runs `signoff sim records/crossings.toml tgate_ron tgate_inject cdac_settle noise decision offset convert8 --corner fs_cold_low,sf_cold_low,ff_hot_low,ss_cold_rc_low,ff_hot_rc_high --samples 0`, outside CI. records/crossings.toml takes every bench and row of signoff/necsar.toml and adds five corners of its own. Nominal devices, the extracted comparator, and the rest of the converter on the schematic with wire loads, with the body-switched sampling gate.
