@@ -109,6 +109,7 @@ module convert_tb;
             while (!$feof(file)) begin
                 count = $fscanf(file, "%f", value);
                 if (count == 1) begin
+                    if (points > 4095) $fatal(1, "convert_tb: %0s holds more than 4096 levels", levels_path);
                     level[points] = value;
                     points++;
                 end else if (!$feof(file)) begin

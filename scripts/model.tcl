@@ -10,9 +10,10 @@ source [file join $scripts spectrum.tcl]
 
 namespace eval model {
     variable root [file dirname $::scripts]
-    # a prime number of cycles in the record, 409/4096 of 1 MS/s is 99.85 kHz
-    variable points 4096
-    variable cycles 409
+    # A prime number of cycles in the record, 1637/16384 of 1 MS/s is 99.91 kHz. With
+    # 4096 codes the noise of a bin (about -94 dBc) hid the second harmonic.
+    variable points 16384
+    variable cycles 1637
     variable backoff_db 1.0
     variable vref_span 0.8
 }

@@ -2,8 +2,7 @@
 # captioned with the run that made it
 #   tclsh scripts/plots.tcl            runs both benches at tt and writes doc/*.png
 
-source [file join [file dirname [file normalize [info script]]] spectrum.tcl]
-source [file join [file dirname [file normalize [info script]]] line_departure.tcl]
+source [file join [file dirname [file normalize [info script]]] model.tcl]
 
 namespace eval plots {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -59,7 +58,7 @@ proc plots::spectrum {codes png caption points cycles} {
         [dict get $figures sndr_db] [dict get $figures sfdr_dbc] [dict get $figures hd2_dbc] \
         [dict get $figures hd3_dbc] [dict get $figures enob]]
     gnuplot [join [list \
-        "set terminal pngcairo size $size font ',9'" \
+        "set terminal pngcairo size $size font ',9' noenhanced" \
         "set output [quote $png]" \
         "set title [quote $caption]" \
         "set xlabel 'frequency / sample rate'" \
@@ -92,7 +91,7 @@ proc plots::codes {rows png caption} {
     close $channel
     set gain [expr {$slope * $line_departure::lsb_v}]
     gnuplot [join [list \
-        "set terminal pngcairo size $size font ',9'" \
+        "set terminal pngcairo size $size font ',9' noenhanced" \
         "set output [quote $png]" \
         "set multiplot layout 2,1 title [quote $caption]" \
         "set grid" \
@@ -126,7 +125,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set command [list signoff sim signoff/necsar.toml model_sine --corner tt --samples 0 --out [file join $out model_sine]]
         plots::run $command
         plots::spectrum [file join $out model_sine spec model_sine tt codes.txt] doc/model_spectrum.png \
-            "necsar behavioural model at tt, 4096 codes, 409 cycles\n[join $command]" 4096 409
+            "necsar behavioural model at tt, $model::points codes, $model::cycles cycles\n[join $command]" \
+            $model::points $model::cycles
 
         set command [list signoff sim signoff/necsar.toml convert8 --corner tt --out [file join $out convert8]]
         plots::run $command

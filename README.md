@@ -18,9 +18,9 @@ The comparator core is drawn in Magic and every bench that holds it simulates it
 
 | Parameter | ss_cold | tt | ff_hot | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| SNDR, -1 dBFS near 100 kHz at 1 MS/s (dB) | 60.65 | 60.54 | 60.57 | ≥ 56 | model | CI, model_sine |
-| SFDR, nominal devices (dBc) | 81.1 | 76.6 | 83.6 | ≥ 66 with mismatch (stretch) | model | CI, model_sine |
-| HD2 below HD3, nominal devices (dB) | 7.6 | 18.4 | 8.4 | ≥ 15 with mismatch (stretch) | model | CI, model_sine |
+| SNDR, -1 dBFS near 100 kHz at 1 MS/s (dB) | 60.71 | 60.54 | 60.44 | ≥ 56 | model | CI, model_sine |
+| SFDR with mismatch, worst of five seeds at tt (dBc) | | 72.9 | | ≥ 66 (stretch) | model | CI, model_sine |
+| HD2 below HD3 with mismatch, worst of five seeds at tt (dB) | | 20.6 | | ≥ 15 (stretch) | model | CI, model_sine |
 | Model codes against transistor codes, eight inputs (LSB) | 0 | 0 | 1 | ≤ 1 | model, extracted comparator | CI, model_agree |
 | Worst code distance from the least-squares line, eight inputs over ±0.7 V (LSB) | 0.40 | 0.46 | 0.45 | ≤ 3 | extracted comparator | CI, convert8 |
 | Fitted gain (codes per 1.5625 mV) | 1.018 | 1.022 | 1.027 | 0.995 to 1.035 | extracted comparator | CI, convert8 |
@@ -57,7 +57,7 @@ Longer runs are make targets whose results are recorded in doc/runs.md.
 | `make mismatch` | the comparator offset at ss_cold and ff_hot, the latch alone and convert8 with five seeds (records/mismatch.toml) |
 | `make fullscale` | conversions at ±0.78 V and ±0.80 V at ff_hot |
 | `make sine-transistors CORNER=ss_cold` | 64 back-to-back conversions of a coherent sine on the transistors, with SNDR, SFDR, HD2 and HD3, and the model on the same inputs |
-| `make bench BENCH=model_sine CORNER=tt` | the model's block runs and its 4096-point sine at one corner |
+| `make bench BENCH=model_sine CORNER=tt` | the model's block runs and its 16384-point sine at one corner |
 | `make flow` | the SAR logic through the stock OpenROAD flow (flow/), timed at four library corners and simulated as routed |
 | `make plots` | doc/model_spectrum.png and doc/convert8_codes.png, each captioned with its run |
 

@@ -57,15 +57,15 @@ The corners are ss_cold (ss, 1.7 V, -40 °C, high R and C), tt (1.8 V, 27 °C) a
 
 ## Characteristics
 
-Min and max are over the three corners and typ is tt.
+Min and max are over the three corners and typ is tt, except for the two stretch rows, whose min, median and max are over five fixed seeds at tt.
 
 | Parameter | Min | Typ | Max | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| SNDR, -1 dBFS near 100 kHz at 1 MS/s (dB) | 60.54 | 60.54 | 60.65 | ≥ 56 | model | model_sine |
-| ENOB (bits) | 9.76 | 9.76 | 9.78 | | model | model_sine |
-| SFDR, nominal devices (dBc) | 76.6 | 76.6 | 83.6 | ≥ 66 with mismatch (stretch) | model | model_sine |
-| HD2 below HD3, nominal devices (dB) | 7.6 | 18.4 | 18.4 | ≥ 15 with mismatch (stretch) | model | model_sine |
-| Model codes against transistor codes, eight inputs (LSB) | 0 | 0 | 1 | ≤ 1 | model and extracted comparator | model_agree |
+| SNDR, -1 dBFS near 100 kHz at 1 MS/s (dB) | 60.44 | 60.54 | 60.71 | ≥ 56 | model | CI, model_sine |
+| ENOB (bits) | 9.75 | 9.77 | 9.79 | | model | CI, model_sine |
+| SFDR with mismatch, five seeds at tt (dBc) | 72.9 | 75.5 | 78.9 | ≥ 66 (stretch) | model | CI, model_sine |
+| HD2 below HD3 with mismatch, five seeds at tt (dB) | 20.6 | 24.3 | 42.4 | ≥ 15 (stretch) | model | CI, model_sine |
+| Model codes against transistor codes, eight inputs (LSB) | 0 | 0 | 1 | ≤ 1 | model and extracted comparator | CI, model_agree |
 | Worst code distance from the least-squares line, eight inputs over ±0.7 V (LSB) | 0.40 | 0.46 | 0.46 | ≤ 3 | extracted comparator | CI, convert8 |
 | Gain (codes per 1.5625 mV) | 1.018 | 1.022 | 1.027 | 0.995 to 1.035 | extracted comparator | CI, convert8 |
 | Current from vdd, vrefp and vrefn, logic excluded (µA) | | 58.8 | | ≤ 200 at tt | extracted comparator | CI, convert8 |
@@ -83,7 +83,7 @@ Min and max are over the three corners and typ is tt.
 | Outputs unknown after reset | | 0 | | 0 | RTL, Icarus | CI, reset_test |
 | Routed logic: violations, setup and hold slack (ns) | | 0, 1.65, 0.27 | | 0, ≥ 0, ≥ 0 | routed layout | CI, flow |
 
-The SNDR is the model's, with the comparator's noise taken from the .noise estimate (ngspice has no periodic noise analysis) and the array's kT/C noise from its measured capacitance. The model takes every figure from block runs that its bench makes at the same corner: the half weights, attenuation and plate capacitance from the array with its switches, open gates and comparator load driven differentially (benches/cdac_weights.sp), the on-resistance over 33 levels, the injection at nine levels, the comparator offset by bisection, the noise, and the comparator's input charge. Its codes agree with the transistors within one code on convert8's eight inputs at every corner. The HD3 of the model is set mostly by the comparator's input charge at tt and by the gate's injection and tracking at the other corners. The HD2 of the nominal model lies in the noise of its 4096-point record, so the second harmonic figure is that noise, not a distortion product.
+The SNDR is the model's, with the comparator's noise taken from the .noise estimate (ngspice has no periodic noise analysis) and the array's kT/C noise from its measured capacitance. The model takes every figure from block runs that its bench makes at the same corner: the half weights, attenuation and plate capacitance from the array with its switches, open gates and comparator load driven differentially (benches/cdac_weights.sp), the on-resistance over 33 levels, the injection at nine levels, the comparator offset by bisection, the noise, and the comparator's input charge. Its codes agree with the transistors within one code on convert8's eight inputs at every corner. The HD3 of the model is set mostly by the comparator's input charge at tt (-76.6 dBc) and lies near -85 dBc at ss_cold and ff_hot. The HD2 comes from mismatch between the two sides and lies between -99 and -115 dBc at tt over the five seeds. At ss_cold and ff_hot, where the third harmonic is smaller, the same seeds put HD2 within 2 to 15 dB of HD3 in five of ten cases (doc/runs.md), which the stretch row, judged at tt, does not see.
 
 The routed logic is timed at four library corners of sky130_fd_sc_hd (ss at 1.6 V at -40 °C and 100 °C, ff at 1.95 V at -40 °C and 100 °C) with a 5 % derate, and the worst figures are given.
 
@@ -93,7 +93,7 @@ With top-plate sampling and references 0.8 V apart, the array's steps are attenu
 
 ## Power and figure of merit
 
-The converter draws 58.8 µA from vdd, vrefp and vrefn together at tt while converting, the logic excluded (CI, convert8, extracted comparator), which is 106 µW at 1.8 V. With the model's ENOB of 9.76 at tt (model_sine, CI), the Walden figure of merit P / (2^ENOB · fs) is 122 fJ per conversion step, the logic excluded.
+The converter draws 58.8 µA from vdd, vrefp and vrefn together at tt while converting, the logic excluded (CI, convert8, extracted comparator), which is 106 µW at 1.8 V. With the model's ENOB of 9.77 at tt (model_sine, CI), the Walden figure of merit P / (2^ENOB · fs) is 121 fJ per conversion step, the logic excluded.
 
 ## Area
 
@@ -124,7 +124,7 @@ A code takes seven frames after the two gain frames (one conversion and six forc
 
 ## Plots
 
-The model's spectrum at tt, 4096 codes of a -1 dBFS sine at 99.85 kHz (409 cycles), from `make plots`:
+The model's spectrum at tt, 16384 codes of a -1 dBFS sine at 99.91 kHz (1637 cycles), from `make plots`:
 
 ![Model spectrum at tt](model_spectrum.png)
 

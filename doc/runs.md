@@ -170,7 +170,7 @@ With the first gate the same run at ss_cold gave 59.48 dB of SNDR and -65.20 dBc
 | ss_cold | model | 60.87 | 69.00 | -76.31 | -76.57 | 18 of 64, by one code |
 | ss_cold | model without noise | 60.77 | 70.04 | -79.66 | -72.87 | 15 of 64, by one code |
 
-No code differs by more than one. The harmonic bins of 64 codes hold the quantisation error of the record, about -77 dBc a bin, so neither the transistors' HD3 nor the model's can be read below about -75 dBc from this record. Moving the sampling instant of the model without noise in steps of 1 ns over 4 ns moved its 64-point HD3 at tt between -70.7 and -80.5 dBc with every code still within one of the transistors'. The model's own 4096-point record puts HD3 at -76.6 dBc at tt and -83.7 dBc at ss_cold, and both stay below the stretch SFDR row's -66 dBc. The codes the model makes one lower than the transistors at tt outnumber those it makes one higher by 14 to 2, which is a shift of about 0.2 LSB between the two in this record, while convert8's eight DC codes agree exactly.
+No code differs by more than one. The harmonic bins of 64 codes hold the quantisation error of the record, about -77 dBc a bin, so neither the transistors' HD3 nor the model's can be read below about -75 dBc from this record. Moving the sampling instant of the model without noise in steps of 1 ns over 4 ns moved its 64-point HD3 at tt between -70.7 and -80.5 dBc with every code still within one of the transistors'. The model's own 16384-point record puts HD3 at -76.6 dBc at tt and -86.2 dBc at ss_cold, and both stay below the stretch SFDR row's -66 dBc. The codes the model makes one lower than the transistors at tt outnumber those it makes one higher by 14 to 2, which is a shift of about 0.2 LSB between the two in this record, while convert8's eight DC codes agree exactly.
 
 ## Crossings of the ranges
 
@@ -231,18 +231,32 @@ model_sine and model_agree are command benches (scripts/model.tcl). Each run fir
 | Comparator offset (mV) | 0.269 | 0.659 | 0.220 |
 | Comparator noise, .noise estimate (µV rms) | 110.6 | 134.5 | 156.1 |
 
-model_sine converts 4096 back-to-back frames of a sine of 409 cycles (99.85 kHz) at -1 dBFS of the converter's own full scale (0.8·a·10^(-1/20) V peak differential) and takes its spectrum with scripts/spectrum.tcl.
+model_sine converts 16384 back-to-back frames of a sine of 1637 cycles (99.91 kHz) at -1 dBFS of the converter's own full scale (0.8·a·10^(-1/20) V peak differential) and takes its spectrum with scripts/spectrum.tcl. The table is `signoff sim signoff/necsar.toml model_sine --corner tt,ss_cold,ff_hot`, nominal devices.
 
 | Model figure | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| sndr_db | 60.65 | 60.54 | 60.57 |
-| sfdr_dbc | 81.10 | 76.64 | 83.57 |
-| hd2_dbc | -91.24 | -95.06 | -95.61 |
-| hd3_dbc | -83.67 | -76.64 | -87.22 |
-| hd2_below_hd3_db | 7.57 | 18.42 | 8.39 |
-| enob | 9.78 | 9.76 | 9.77 |
+| sndr_db | 60.71 | 60.54 | 60.44 |
+| sfdr_dbc | 82.22 | 76.58 | 83.85 |
+| hd2_dbc | -97.43 | -102.16 | -99.45 |
+| hd3_dbc | -86.22 | -76.58 | -85.18 |
+| hd2_below_hd3_db | 11.21 | 25.58 | 14.26 |
+| enob | 9.79 | 9.77 | 9.75 |
 
-The ideal 10-bit converter gives 60.96 dB at -1 dBFS, so the comparator's noise and the array's kT/C noise cost 0.3 to 0.4 dB. At tt the third harmonic comes mostly from the comparator's input charge. Scratch runs of the model with tables left out of the same parameter file gave -79.3 dBc without the charge alone, -77.7 dBc without the on-resistance, -82.2 dBc without the on-resistance and the charge, and -90.0 dBc without the injection as well, where the last is the quantisation and noise of the record. The second harmonic of the nominal model lies in the noise of the record (about -94 dBc a bin), so hd2_below_hd3_db says little until mismatch gives the second harmonic a real size.
+The ideal 10-bit converter gives 60.96 dB at -1 dBFS, so the comparator's noise and the array's kT/C noise cost 0.3 to 0.5 dB. At tt the third harmonic comes mostly from the comparator's input charge. Scratch runs of the model with tables left out of the same parameter file (4096 codes) gave -79.3 dBc without the charge alone, -77.7 dBc without the on-resistance, -82.2 dBc without the on-resistance and the charge, and -90.0 dBc without the injection as well, where the last is the quantisation and noise of the record.
+
+The same run draws five fixed seeds at each corner for the stretch rows, which CI judges at tt. Mismatch reaches every block run: each capacitor unit and each transistor of the array, gates and comparator.
+
+| tt seed | offset_mv | sndr_db | sfdr_dbc | hd2_dbc | hd3_dbc | hd2_below_hd3_db |
+|---|---|---|---|---|---|---|
+| 1 | -0.61 | 60.46 | 74.80 | -99.14 | -74.80 | 24.34 |
+| 2 | 1.15 | 60.51 | 78.86 | -99.45 | -78.86 | 20.58 |
+| 3 | 0.66 | 60.38 | 72.95 | -115.37 | -72.95 | 42.42 |
+| 4 | -0.02 | 60.34 | 75.52 | -99.72 | -75.52 | 24.20 |
+| 5 | 5.84 | 60.44 | 76.51 | -100.87 | -76.51 | 24.35 |
+
+At tt every seed meets both stretch rows. At ss_cold and ff_hot the third harmonic falls to -79 to -100 dBc while mismatch puts the second near -92 to -113 dBc, so hd2_below_hd3 reads 8.2 to 32.5 dB at ss_cold and 2.2 to 24.3 dB at ff_hot over the same seeds, and five of those ten readings lie below 15 dB. SFDR stays above 72.9 dBc everywhere (78.7 dBc at ss_cold, 80.9 dBc at ff_hot at worst).
+
+The first cut used 4096 codes of 409 cycles. In CI it gave SNDR 60.65, 60.54 and 60.57 dB and, at tt with five seeds, SFDR from 73.36 to 80.16 dBc and hd2_below_hd3 from 12.60 to 28.66 dB. Sample 2 missed the stretch row with HD2 at -92.75 dBc, which is the noise of one bin of a 4096-point record (about -94 dBc), not a harmonic. The same parameter file gave -91.5 dBc with the model's noise turned off, where the quantisation error fills the bin, and -100.5 dBc with 16384 codes, so the record went to 16384 codes.
 
 model_agree runs benches/convert8.sp on the transistors beside the model on the same eight inputs.
 
@@ -252,7 +266,7 @@ model_agree runs benches/convert8.sp on the transistors beside the model on the 
 | tt | 53 184 315 446 577 707 838 969 | 53 184 315 446 577 707 838 969 | 0 |
 | ff_hot | 51 183 314 446 577 708 840 971 | 51 183 314 446 577 709 840 971 | 1 |
 
-The first weights bench drove both arrays in common mode and put the model two codes off at the ends (doc/notes/model-attenuation.md). A run of model_sine takes about 100 CPU seconds (60 s of block runs, 40 s of model), and one of model_agree about 240 s at tt, most of it the transistor conversion.
+The first weights bench drove both arrays in common mode and put the model two codes off at the ends (doc/notes/model-attenuation.md). A run of model_sine takes about 210 CPU seconds (60 s of block runs, 150 s of model), and one of model_agree about 240 s at tt, most of it the transistor conversion.
 
 ## Planted faults
 
@@ -262,8 +276,10 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 |---|---|---|---|
 | fault_layout | pre_p_long_route.patch: pre_p routed round the upper pair row on metal4 | symmetry (comparator) | preamp pair 2.88 % against 0.84 %, with DRC and LVS still clean |
 | fault_circuit | tgate_standard_vt.patch: the gate's switch pair on standard-Vt devices | tgate_on_resistance (necsar) | 7996 Ω at ss_cold against 1000 Ω, where it bites; 961 Ω at tt and 521 Ω at ff_hot still pass |
+| fault_circuit_model | cdac_half_c6.patch: half a of C6 typed with 32 units in cells/cdac.tcl, and cdac.spice typed out again by the fault's build | sndr (necsar, model) | 26.51, 26.51 and 26.53 dB at ss_cold, tt and ff_hot against 56 dB, with HD3 near -35 dBc |
+| fault_logic | testmode_wrong_bit.patch: the test-mode multiplexer steers C_j by bit j of the forced code instead of bit j + 1 | logic_bench (necsar) | 9895 failed checks of 137728; only K = 0 and the codes whose set bits run unbroken down from bit 9 keep their array state |
 
-The figures come from scratch copies of the project with the patch applied (`signoff sim signoff/necsar.toml tgate_ron --corner C`, and `make layout` with `signoff extract` and scripts/symmetry.tcl), and signoff's faults check caught both in the CI run below.
+The first two figures come from scratch copies of the project with the patch applied (`signoff sim signoff/necsar.toml tgate_ron --corner C`, and `make layout` with `signoff extract` and scripts/symmetry.tcl), and the last two from signoff's faults check in the CI run below, which caught all four. The model fault's sndr is from the model's 4096-point record of that run.
 
 ## CPU time per bench at tt
 
