@@ -10,7 +10,7 @@ module convert_tb;
     localparam real CLOCK_HZ = 12.0e6;
     localparam real CLOCK_NS = 1.0e9 / CLOCK_HZ;
     localparam real FRAME_NS = 12.0 * CLOCK_NS;
-    localparam real INPUT_STEP_NS = 0.5;
+    localparam real INPUT_STEP_NS = 1.0;
     localparam real PI = 3.14159265358979;
     localparam int  LEAD_FRAMES = 2;
 

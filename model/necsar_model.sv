@@ -1,13 +1,13 @@
 `timescale 1ns / 1ps
 
 // Behavioural model of necsar around its own SAR logic, rtl/sar_logic.sv. Each side's top
-// plate tracks its input through the sampling gate while sample is high, with a time
-// constant that follows the gate's on-resistance at the plate's voltage, and keeps the
-// gate's injection and the comparator's input charge when the gate opens. The logic then
-// switches the measured half weights, and the comparator decides on every falling clock
-// edge from the plates' difference, its offset and its noise. The figures come from a
-// parameter file (+parameters=FILE) written from block runs at one corner and seed; with
-// none the model is an ideal converter.
+// plate tracks its input through the sampling gate while sample is high, as a first-order
+// lag whose time constant follows the gate's on-resistance at the plate's voltage, and
+// keeps the gate's injection and the comparator's input charge when the gate opens. The
+// logic then switches the measured half weights, and the comparator decides on every
+// falling clock edge from the plates' difference, its offset and its noise. The figures
+// come from a parameter file (+parameters=FILE) written from block runs at one corner and
+// seed; with none the model is an ideal converter.
 
 module necsar_model (
     input  real        vinp,
@@ -23,7 +23,7 @@ module necsar_model (
 );
 
     localparam real BOLTZMANN = 1.380649e-23;
-    localparam real TRACK_STEP_NS = 0.5;
+    localparam real TRACK_STEP_NS = 1.0;
     localparam int  TABLE_SIZE = 64;
 
     // Block figures, ideal until a parameter file is read
@@ -52,10 +52,18 @@ module necsar_model (
     real    table_y [0:3][0:TABLE_SIZE-1];
     integer table_rows [0:3];
     logic   table_even [0:3];
+    real    ron_value [0:TABLE_SIZE-1];
+    real    ron_first = 0.0;
+    real    ron_step = 1.0;
+    logic   ron_even = 1'b1;
 
     // State
     real  top_p = 0.9;
     real  top_n = 0.9;
+    logic tracking = 1'b0;
+    real  track_time = 0.0;
+    real  track_input_p = 0.9;
+    real  track_input_n = 0.9;
     logic cmp = 1'b0;
     logic sample;
     logic [8:0] dn;
@@ -99,6 +107,20 @@ module necsar_model (
         end
         return table_y[which][k-1] + (table_y[which][k] - table_y[which][k-1])
                * (x - table_x[which][k-1]) / (table_x[which][k] - table_x[which][k-1]);
+    endfunction
+
+    // On-resistance, the look-up above on a 1-D copy of its table, because the tracking
+    // loop calls it twice every step and Icarus is slow with the general function
+    function automatic real ron_at(input real v);
+        integer k;
+        real position;
+        if (!ron_even) return look_up(RON, v);
+        if (table_rows[RON] == 0) return 0.0;
+        position = (v - ron_first) / ron_step;
+        if (position <= 0.0) return ron_value[0];
+        k = $rtoi(position);
+        if (k >= table_rows[RON] - 1) return ron_value[table_rows[RON] - 1];
+        return ron_value[k] + (ron_value[k + 1] - ron_value[k]) * (position - k);
     endfunction
 
     // Array: a decision of 1 on bit k takes P's half a down and N's half b up, a decision
@@ -183,22 +205,48 @@ module necsar_model (
             end
         end
 
+        ron_even = table_even[RON] && table_rows[RON] >= 2;
+        if (ron_even) begin
+            ron_first = table_x[RON][0];
+            ron_step = (table_x[RON][table_rows[RON] - 1] - ron_first) / (table_rows[RON] - 1);
+            for (int k = 0; k < table_rows[RON]; k++) ron_value[k] = table_y[RON][k];
+        end
+
         noise_seed = seed;
         sampling_seed = seed + 7919;
     end
 
-    // Tracking: dv/dt = (vin - v) / tau(v), with tau(v) = (ron(v) + rsrc) * c_top, one
-    // exponential step every TRACK_STEP_NS while the gate conducts
-    always @(posedge sample) begin : track
-        real tau_p, tau_n;
-        while (sample) begin
-            #(TRACK_STEP_NS);
-            if (sample) begin
-                tau_p = (look_up(RON, top_p) + rsrc) * c_top_p;
-                tau_n = (look_up(RON, top_n) + rsrc) * c_top_n;
-                top_p = top_p + (vinp - top_p) * (1.0 - $exp(-TRACK_STEP_NS * 1.0e-9 / tau_p));
-                top_n = top_n + (vinn - top_n) * (1.0 - $exp(-TRACK_STEP_NS * 1.0e-9 / tau_n));
-            end
+    // Tracking: dv/dt = (vin - v) / tau(v), with tau(v) = (ron(v) + rsrc) * c_top. The input
+    // holds its value between changes, so each interval is integrated exactly, in steps of
+    // at most TRACK_STEP_NS with tau taken at the start of each step.
+    task automatic track_to(input real now);
+        real step;
+        while (now - track_time > 1.0e-6) begin
+            step = (now - track_time > TRACK_STEP_NS) ? TRACK_STEP_NS : now - track_time;
+            top_p = track_input_p + (top_p - track_input_p)
+                    * $exp(-step * 1.0e-9 / ((ron_at(top_p) + rsrc) * c_top_p));
+            top_n = track_input_n + (top_n - track_input_n)
+                    * $exp(-step * 1.0e-9 / ((ron_at(top_n) + rsrc) * c_top_n));
+            track_time = track_time + step;
+        end
+        track_time = now;
+    endtask
+
+    // The gate conducts from the rise of sample to its fall. A flag rather than sample
+    // itself marks it, so an input change in the same time step as the rise is taken
+    // whichever process runs first.
+    always @(posedge sample) begin
+        tracking = 1'b1;
+        track_time = $realtime;
+        track_input_p = vinp;
+        track_input_n = vinn;
+    end
+
+    always @(vinp or vinn) begin
+        if (tracking) begin
+            track_to($realtime);
+            track_input_p = vinp;
+            track_input_n = vinn;
         end
     end
 
@@ -206,6 +254,8 @@ module necsar_model (
     // comparator's input charge departure from its line over the side capacitance
     always @(negedge sample) begin : hold
         real injection_p, injection_n, ktc_p, ktc_n, charge_shift;
+        track_to($realtime);
+        tracking = 1'b0;
         injection_p = look_up(INJECT_P, top_p);
         injection_n = look_up(INJECT_N, top_n);
         ktc_p = ktc_scale * $sqrt(BOLTZMANN * (temperature + 273.15) / c_top_p) * $dist_normal(sampling_seed, 0, 1000000) * 1.0e-6;

@@ -78,9 +78,9 @@ test charge-shift {a charge departure of one LSB of charge raises the code by on
         "charge -1.0 $charge" "charge 1.0 $charge"]
 } {101 513 901}
 
-# Ten kOhm on 5.7 pF gives 57 ns, so 166.5 ns of tracking from 0 reaches 94.6 % of a
-# step of 0.2 V (121.1 LSB), where an ideal gate reaches 128 and twice the time
-# constant 98.3.
+# Ten kOhm on 5.7 pF gives 57 ns, so 166 ns of tracking from 0 reaches 94.6 % of a
+# step of 0.2 V (121.0 LSB), where an ideal gate reaches 128 and twice the time
+# constant 98.2.
 test tracking-lag {a slow gate tracks a step to 1 - exp(-T / tau)} {
     set codes [convert {0 0 0 0.2} [ideal_parameters "c_top_p 5.7e-12" "c_top_n 5.7e-12" \
         "rsrc 100" "ron 0.0 9900" "ron 1.8 9900"]]

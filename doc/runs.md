@@ -231,30 +231,32 @@ model_sine and model_agree are command benches (scripts/model.tcl). Each run fir
 | Comparator offset (mV) | 0.269 | 0.659 | 0.220 |
 | Comparator noise, .noise estimate (µV rms) | 110.6 | 134.5 | 156.1 |
 
-model_sine converts 16384 back-to-back frames of a sine of 1637 cycles (99.91 kHz) at -1 dBFS of the converter's own full scale (0.8·a·10^(-1/20) V peak differential) and takes its spectrum with scripts/spectrum.tcl. The table is `signoff sim signoff/necsar.toml model_sine --corner tt,ss_cold,ff_hot`, nominal devices.
+model_sine converts 16384 back-to-back frames of a sine of 1637 cycles (99.91 kHz) at -1 dBFS of the converter's own full scale (0.8·a·10^(-1/20) V peak differential) and takes its spectrum with scripts/spectrum.tcl. The table is `signoff sim signoff/necsar.toml model_sine --corner tt` and `--corner ss_cold,ff_hot --samples 0`, nominal devices.
 
 | Model figure | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| sndr_db | 60.71 | 60.54 | 60.44 |
-| sfdr_dbc | 82.22 | 76.58 | 83.85 |
-| hd2_dbc | -97.43 | -102.16 | -99.45 |
-| hd3_dbc | -86.22 | -76.58 | -85.18 |
-| hd2_below_hd3_db | 11.21 | 25.58 | 14.26 |
-| enob | 9.79 | 9.77 | 9.75 |
+| sndr_db | 60.69 | 60.53 | 60.45 |
+| sfdr_dbc | 80.95 | 76.84 | 84.12 |
+| hd2_dbc | -93.89 | -109.68 | -100.02 |
+| hd3_dbc | -86.28 | -76.84 | -86.48 |
+| hd2_below_hd3_db | 7.61 | 32.84 | 13.54 |
+| enob | 9.79 | 9.76 | 9.75 |
+
+The model integrates each plate exactly between the bench's input updates, 1 ns apart, in steps of at most 1 ns. With the on-resistance table tripled and no noise (4096 codes), an earlier version with fixed steps gave HD3 of -72.25, -72.14 and -72.12 dBc for steps of 0.25, 0.5 and 1 ns, and the present one -72.12 and -72.07 dBc for input updates 0.5 and 1 ns apart, so the step costs nothing that the figures show.
 
 The ideal 10-bit converter gives 60.96 dB at -1 dBFS, so the comparator's noise and the array's kT/C noise cost 0.3 to 0.5 dB. At tt the third harmonic comes mostly from the comparator's input charge. Scratch runs of the model with tables left out of the same parameter file (4096 codes) gave -79.3 dBc without the charge alone, -77.7 dBc without the on-resistance, -82.2 dBc without the on-resistance and the charge, and -90.0 dBc without the injection as well, where the last is the quantisation and noise of the record.
 
-The same run draws five fixed seeds at each corner for the stretch rows, which CI judges at tt. Mismatch reaches every block run: each capacitor unit and each transistor of the array, gates and comparator.
+The run at tt also draws the stretch rows' five fixed seeds, as CI does. Mismatch reaches every block run: each capacitor unit and each transistor of the array, gates and comparator.
 
 | tt seed | offset_mv | sndr_db | sfdr_dbc | hd2_dbc | hd3_dbc | hd2_below_hd3_db |
 |---|---|---|---|---|---|---|
-| 1 | -0.61 | 60.46 | 74.80 | -99.14 | -74.80 | 24.34 |
-| 2 | 1.15 | 60.51 | 78.86 | -99.45 | -78.86 | 20.58 |
-| 3 | 0.66 | 60.38 | 72.95 | -115.37 | -72.95 | 42.42 |
-| 4 | -0.02 | 60.34 | 75.52 | -99.72 | -75.52 | 24.20 |
-| 5 | 5.84 | 60.44 | 76.51 | -100.87 | -76.51 | 24.35 |
+| 1 | -0.61 | 60.49 | 74.86 | -96.40 | -74.86 | 21.54 |
+| 2 | 1.15 | 60.52 | 78.61 | -92.66 | -78.61 | 14.05 |
+| 3 | 0.66 | 60.40 | 72.91 | -96.67 | -72.91 | 23.76 |
+| 4 | -0.02 | 60.33 | 75.44 | -101.12 | -75.44 | 25.68 |
+| 5 | 5.84 | 60.43 | 76.04 | -100.44 | -76.04 | 24.39 |
 
-At tt every seed meets both stretch rows. At ss_cold and ff_hot the third harmonic falls to -79 to -100 dBc while mismatch puts the second near -92 to -113 dBc, so hd2_below_hd3 reads 8.2 to 32.5 dB at ss_cold and 2.2 to 24.3 dB at ff_hot over the same seeds, and five of those ten readings lie below 15 dB. SFDR stays above 72.9 dBc everywhere (78.7 dBc at ss_cold, 80.9 dBc at ff_hot at worst).
+Every seed meets the SFDR stretch row. Seed 2 misses hd2_below_hd3 by 0.95 dB, and its second harmonic is real: the same parameter file with the model's noise turned off gave HD2 at -94.0 dBc and HD3 at -78.6 dBc, and 1619 cycles instead of 1637 gave -97.0 dBc. With mismatch the two gates inject differently, so the even part of the injection no longer cancels between the sides. At ss_cold and ff_hot, where the third harmonic is near -86 dBc, the nominal devices already give only 7.6 and 13.5 dB. The row is a stretch row, judged at tt, and gates nothing. An earlier run of the same seeds with the model stepping in fixed 0.5 ns steps read 20.6 dB for seed 2, so single figures of the second harmonic move by a few dB with details of the model.
 
 The first cut used 4096 codes of 409 cycles. In CI it gave SNDR 60.65, 60.54 and 60.57 dB and, at tt with five seeds, SFDR from 73.36 to 80.16 dBc and hd2_below_hd3 from 12.60 to 28.66 dB. Sample 2 missed the stretch row with HD2 at -92.75 dBc, which is the noise of one bin of a 4096-point record (about -94 dBc), not a harmonic. The same parameter file gave -91.5 dBc with the model's noise turned off, where the quantisation error fills the bin, and -100.5 dBc with 16384 codes, so the record went to 16384 codes.
 
@@ -266,7 +268,7 @@ model_agree runs benches/convert8.sp on the transistors beside the model on the 
 | tt | 53 184 315 446 577 707 838 969 | 53 184 315 446 577 707 838 969 | 0 |
 | ff_hot | 51 183 314 446 577 708 840 971 | 51 183 314 446 577 709 840 971 | 1 |
 
-The first weights bench drove both arrays in common mode and put the model two codes off at the ends (doc/notes/model-attenuation.md). A run of model_sine takes about 210 CPU seconds (60 s of block runs, 150 s of model), and one of model_agree about 240 s at tt, most of it the transistor conversion.
+The first weights bench drove both arrays in common mode and put the model two codes off at the ends (doc/notes/model-attenuation.md). A run of model_sine takes about 140 CPU seconds (60 s of block runs, 75 s of model), and one of model_agree about 240 s at tt, most of it the transistor conversion.
 
 ## Planted faults
 
