@@ -30,16 +30,25 @@ proc model::environment {name} {
     return $::env($name)
 }
 
-# Rows "name value" and "name index value" of the weights file, as a dict
-proc model::read_weights {path} {
-    set result [dict create]
+# The lines of a file that hold something, each as {line_number text}
+proc model::lines {path} {
+    set result {}
     set number 0
     foreach line [split [blocks::slurp $path] \n] {
         incr number
         set line [string trim $line]
-        if {$line eq ""} {
-            continue
+        if {$line ne ""} {
+            lappend result [list $number $line]
         }
+    }
+    return $result
+}
+
+# Rows "name value" and "name index value" of the weights file, as a dict
+proc model::read_weights {path} {
+    set result [dict create]
+    foreach entry [lines $path] {
+        lassign $entry number line
         if {[regexp {^(w_[pn][ab])\s+([0-8])\s+(\S+)$} $line -> name bit value]} {
             dict set result $name $bit [line_departure::number $value "$path:$number"]
         } elseif {[regexp {^(\w+)\s+(\S+)$} $line -> name value]} {
@@ -66,13 +75,8 @@ proc model::read_weights {path} {
 # Rows of numbers with a given count of columns
 proc model::read_columns {path columns} {
     set result {}
-    set number 0
-    foreach line [split [blocks::slurp $path] \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
-        }
+    foreach entry [lines $path] {
+        lassign $entry number line
         if {[catch {llength $line} count] || $count != $columns} {
             error "$path:$number: expected $columns numbers, got '$line'"
         }

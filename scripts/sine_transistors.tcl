@@ -20,14 +20,20 @@ if {![regexp {^[A-Za-z0-9_]+$} $corner]} {
     fail "corner '$corner' is no corner name"
 }
 
-set out [file join build sine $corner]
-set command [list signoff sim signoff/necsar.toml sine64 --corner $corner --out $out]
-puts [join $command]
-if {[catch {exec {*}$command 2>@1} output]} {
+# One bench at the corner, printed as it ran
+proc simulate {bench out} {
+    global corner
+    set command [list signoff sim signoff/necsar.toml $bench --corner $corner --samples 0 --out $out]
+    puts [join $command]
+    if {[catch {exec {*}$command 2>@1} output]} {
+        puts $output
+        fail "the $bench run at $corner failed"
+    }
     puts $output
-    fail "the sine64 run at $corner failed"
 }
-puts $output
+
+set out [file join build sine $corner]
+simulate sine64 $out
 
 # Figures again from the codes, so a run that printed none still fails here
 set path [file join $out spec sine64 $corner codes.txt]
@@ -42,14 +48,8 @@ puts "  codes     $path"
 
 # The model's block runs at this corner, and its own 4096-point figures
 set model_out [file join $out model]
-set command [list signoff sim signoff/necsar.toml model_sine --corner $corner --samples 0 --out $model_out]
 puts ""
-puts [join $command]
-if {[catch {exec {*}$command 2>@1} output]} {
-    puts $output
-    fail "the model_sine run at $corner failed"
-}
-puts $output
+simulate model_sine $model_out
 set parameters [file join $model_out spec model_sine $corner parameters.txt]
 
 # The transistor deck's frame j samples at edge 2 of its frame j + 1, 16.5 + 12 j clock
