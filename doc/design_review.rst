@@ -219,7 +219,8 @@ behavioural model and its benches.
      - Long records stay in make targets (crossings, mismatch, fullscale,
        sine-transistors), faults aim at the short benches, CI is timed at
        the end of each stage.
-     - The timed CI run in the run record.
+     - The timed CI runs in the run record: 24 minutes with the model,
+       the flow and all four faults, the two configurations side by side.
    * - R20
      - medium
      - The input charge read per side against 1.5625 mV is half the

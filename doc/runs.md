@@ -294,9 +294,17 @@ The figures come from scratch copies of the project with the patch applied: `sig
 | decision | 4.2 | |
 | tgate_ron | 1.2 | |
 | cdac_settle | 18 | |
+| model_sine (block runs and 16384 codes) | | about 140 |
+| model_agree (convert8 again, block runs, eight codes) | | about 300 |
+| logic_bench | | 5 |
+| reset_test | | under 1 |
+| flow (stock OpenROAD flow and the gate-level logic bench) | | about 230 |
 
 The same convert8 deck took 456 CPU seconds at tt in this session against 219 in the first, and neither the new gate (488 s with the first gate) nor the extracted comparator (475 s on the schematic) explains it, so the machine itself runs these decks about half as fast. The first CI run of this stage took 43 minutes, almost all of it testmode at about 50 CPU seconds a frame. `.option klu` and a 5 ns limit on the time step (`tran 1n T 0 5n`) brought convert8 to 246 s with every code unchanged (53 184 315 446 577 707 838 969 at tt), and convert8 and testmode now use both. The transistor sine and the full-scale deck kept the default solver and step, because their recorded runs were made with it.
 
 The first whole run of `.ci/run` on a clean clone with an empty HOME took about 19 minutes on 8 cores: about a minute for the logic library and the unit tests (27 passed, 0 failed), and 914 s of wall time in signoff's spec check. It ended SIGNOFF OPEN, with every failed item on the pending list.
 
 With the drawn comparator, the last CI run on a clean clone with an empty HOME, on an otherwise idle machine, took 25 minutes 10 seconds of wall time and 105 CPU-minutes on 8 cores: about a minute for the builds, the layout and the unit tests (107 passed, 0 failed), about 10 s for signoff/comparator.toml (DRC, LVS, extraction, noise at three corners, symmetry and the layout fault), ending SIGNOFF PASS, and 1472 s of wall time in the spec check of signoff/necsar.toml, most of it the three testmode runs. It ended SIGNOFF OPEN, with every failed item on the pending list. The run before it took 23 minutes 9 seconds with a transistor sine running beside it, so the spread between runs is a few minutes and the margin to 30 minutes is about five.
+
+With the model, the logic flow and the two new faults, three CI runs on clean clones with an empty HOME took 23 minutes 4 seconds (the model's first cut, 4096 codes), 29 minutes 54 seconds (16384 codes with 0.5 ns steps, about 210 CPU seconds a model run) and 24 minutes 3 seconds (the present model, about 140 CPU seconds a run). In the last, the spec check of signoff/necsar.toml took 1200 s, still bounded by the three testmode runs, which start first and end after every other bench, and the faults check 218 s after it, most of it the model fault's three sine runs. signoff gives each of the three faults 2 of the 8 cores, so those three runs take two rounds. signoff/comparator.toml ran beside it on one core and ended SIGNOFF PASS, and signoff/necsar.toml ended SIGNOFF PASS too. The run used 132 CPU-minutes. The unit tests were 175 passed, 0 failed.
+

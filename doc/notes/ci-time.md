@@ -13,3 +13,6 @@ Both whole-converter benches ran with ngspice's default sparse solver and a maxi
 | KLU, 5 ns | 246 |
 
 convert8 and testmode now use `.option klu` and `tran 1n T 0 5n`. CI took 23 and 25 minutes in the two runs after the change. The margin to 30 minutes is therefore only about five minutes, and the next stage's benches must stay out of CI or be short. The transistor sine and the full-scale deck kept the old settings, because their recorded runs were made with them.
+
+The model stage added model_sine (eight runs), model_agree (three transistor conversions), the flow and two faults. Its first CI run took 23 minutes. Moving the model to 16384 codes with 0.5 ns steps took it to 29 minutes 54 seconds, because the model fault's three sine runs come after the spec check and share 2 cores. Integrating the tracking exactly between the input's 1 ns updates, with a direct look-up of the on-resistance, brought a model run from about 210 to 140 CPU seconds and CI back to 24 minutes (doc/runs.md).
+
