@@ -41,7 +41,7 @@ The comparator core is drawn in Magic and every bench that holds it simulates it
 | Routed logic: violations, worst setup and hold slack (ns) | | 0, 1.65, 0.27 | | 0, ≥ 0, ≥ 0 | routed layout, four library corners, 5 % derate | CI, flow |
 | Logic bench on the routed netlist, failed checks | | 0 | | 0 | routed netlist, the kit's cell models | CI, flow |
 
-"CI" is the `signoff run` of `.ci/run` on a clean clone, and the other runs are `signoff sim CONFIG BENCH --corner C` as doc/runs.md records them. The offset row is judged at the typical process corner at both temperature ends, with the row's own 30 fixed seeds, and the extracted core adds a systematic offset of 0.2 mV to 0.7 mV that moves every transition alike. The transistor sine has no device noise, so its SNDR is quantisation and distortion only. The comparator core measures 18.67 µm by 51.76 µm (966 µm², doc/comparator_layout.png). The full scale is 1.6 a Vpp, where a = C/(C + Cp) is the top-plate attenuation (0.98 at tt, from the fitted gain), so it is about 2 % short of the specification's 1.6 Vpp, and ±0.78 V already clips at ff_hot. doc/runs.md gives the operating points, the test-mode brackets, the crossings, the mismatch runs and the CPU time of each bench.
+"CI" is the `signoff run` of `.ci/run` on a clean clone, and the other runs are `signoff sim CONFIG BENCH --corner C` as doc/runs.md records them. The offset row is judged at the typical process corner at both temperature ends, with the row's own 30 fixed seeds, and the extracted core adds a systematic offset of 0.2 mV to 0.7 mV that moves every transition alike. The transistor sine has no device noise, so its SNDR is quantisation and distortion only. The comparator core measures 18.67 µm by 51.76 µm (966 µm², doc/comparator_layout.png). The full scale is 1.6 a Vpp, where a = C/(C + Cp) is the top-plate attenuation (0.9857, 0.9827 and 0.9786 at ss_cold, tt and ff_hot from the model's weights run, so 1.566 to 1.577 Vpp), about 2 % short of the specification's 1.6 Vpp, and ±0.78 V already clips at ff_hot. doc/runs.md gives the operating points, the test-mode brackets, the crossings, the mismatch runs and the CPU time of each bench.
 
 ## Using it
 
