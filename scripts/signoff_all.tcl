@@ -1,7 +1,7 @@
 # signoff run, whole, on every configuration in signoff/, side by side
 #
-# The converter's configuration takes every core. The others are short, so each
-# runs beside it on one core of its own rather than after it.
+# The converter's configuration takes signoff's default of every core. The others are
+# short, so each runs beside it on one core of its own rather than after it.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -16,9 +16,6 @@ foreach path [lsort [glob -nocomplain signoff/*.toml]] {
 if {[llength $configurations] == 0} {
     puts stderr "signoff_all: no configuration in signoff/"
     exit 1
-}
-if {[catch {exec nproc} cores]} {
-    set cores 8
 }
 
 proc finish {path channel} {
@@ -38,9 +35,12 @@ proc finish {path channel} {
 set failures 0
 set running 0
 foreach path $configurations {
-    set share [expr {$path eq $main ? $cores : 1}]
+    set command [list signoff run $path]
+    if {$path ne $main} {
+        lappend command -j 1
+    }
     set output($path) ""
-    set channel [open |[list signoff run $path -j $share 2>@1] r]
+    set channel [open |[list {*}$command 2>@1] r]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list finish $path $channel]
     incr running
