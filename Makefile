@@ -2,7 +2,7 @@
 
 TCLSH ?= tclsh
 
-.PHONY: all cosim cdac convert sine-transistors generated unit signoff test clean crossings mismatch fullscale bench layout layout-plot plots flow
+.PHONY: all cosim cdac convert sine-transistors generated unit signoff test clean crossings mismatch fullscale bench layout layout-plot plots flow fmax
 
 all: cosim layout
 
@@ -48,6 +48,10 @@ crossings: cosim layout
 
 mismatch: cosim layout
 	$(TCLSH) scripts/mismatch.tcl
+
+# both frames at a fixed list of clocks at tt and ss_cold, about 150 CPU-minutes
+fmax: cosim layout
+	$(TCLSH) scripts/fmax.tcl
 
 fullscale: cosim layout
 	$(TCLSH) scripts/convert.tcl records/mismatch.toml fullscale ff_hot

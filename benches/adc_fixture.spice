@@ -1,6 +1,6 @@
 * adc_fixture: supplies, references, clock, reset and pin loads around the whole converter
-* The deck that includes this defines vinp_src, vinn_src, start_src, test_src
-* and fc0_src to fc9_src, and the parameter tclk.
+* The deck that includes this defines vinp_src, vinn_src, start_src, test_src,
+* redundant_src and fc0_src to fc9_src, and the parameter tclk.
 
 * supplies and references
 vvdd vdd 0 {vdd}
@@ -16,6 +16,7 @@ rinp vinp_src vinp {rsrc}
 rinn vinn_src vinn {rsrc}
 rstart start_src start 50
 rtest test_src test_en 50
+rredundant redundant_src redundant 50
 rfc0 fc0_src fc0 50
 rfc1 fc1_src fc1 50
 rfc2 fc2_src fc2 50
@@ -34,7 +35,7 @@ vreset reset_src 0 pwl(0 {vdd} {2*tclk} {vdd} {2*tclk+1n} 0)
 rreset reset_src reset 50
 
 * device under test
-xadc vinp vinn vrefp vrefn ibias clk reset start test_en
+xadc vinp vinn vrefp vrefn ibias clk reset start test_en redundant
 + fc0 fc1 fc2 fc3 fc4 fc5 fc6 fc7 fc8 fc9
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done cmp_out
 + vdd vddd 0 necsar

@@ -44,7 +44,7 @@ vgate_s s 0 0
 vgate_sb sb 0 {vdd}
 
 * Switch inputs at the start of a conversion: half a on vrefp, half b on vrefn. The
-* control block moves one bit at a time on both sides.
+* control block moves one channel at a time on both sides (channel 8 is C_8m, 9 is C_r).
 vga0 ga0 0 0
 vga1 ga1 0 0
 vga2 ga2 0 0
@@ -54,6 +54,7 @@ vga5 ga5 0 0
 vga6 ga6 0 0
 vga7 ga7 0 0
 vga8 ga8 0 0
+vga9 ga9 0 0
 vgb0 gb0 0 {vdd}
 vgb1 gb1 0 {vdd}
 vgb2 gb2 0 {vdd}
@@ -63,6 +64,7 @@ vgb5 gb5 0 {vdd}
 vgb6 gb6 0 {vdd}
 vgb7 gb7 0 {vdd}
 vgb8 gb8 0 {vdd}
+vgb9 gb9 0 {vdd}
 
 * Latch clock held high, so the StrongARM sits in reset as between decisions.
 vclk clk_src 0 {vdd}
@@ -71,8 +73,10 @@ xclk1 clk_in vss vss vdd vdd clk_mid sky130_fd_sc_hd__inv_2
 xclk2 clk_mid vss vss vdd vdd lclk sky130_fd_sc_hd__inv_2
 
 * device under test
-xarray_p top_p vrefp_p vrefn_p ga0 ga1 ga2 ga3 ga4 ga5 ga6 ga7 ga8 gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 gb8 vdd vss cdac
-xarray_n top_n vrefp_n vrefn_n ga0 ga1 ga2 ga3 ga4 ga5 ga6 ga7 ga8 gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 gb8 vdd vss cdac
+xarray_p top_p vrefp_p vrefn_p ga0 ga1 ga2 ga3 ga4 ga5 ga6 ga7 ga8 ga9
++ gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 gb8 gb9 vdd vss cdac
+xarray_n top_n vrefp_n vrefn_n ga0 ga1 ga2 ga3 ga4 ga5 ga6 ga7 ga8 ga9
++ gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 gb8 gb9 vdd vss cdac
 xgate_p vinp top_p s sb vdd vss tgate
 xgate_n vinn top_n s sb vdd vss tgate
 .nodeset v(out)=0 v(outb)={vdd}
@@ -97,10 +101,10 @@ let on_vrefp_p = 0
 let on_vrefp_n = 0
 let on_vrefn_p = 0
 let on_vrefn_n = 0
-let weight_a_p = vector(9) * 0
-let weight_a_n = vector(9) * 0
-let weight_b_p = vector(9) * 0
-let weight_b_n = vector(9) * 0
+let weight_a_p = vector(10) * 0
+let weight_a_n = vector(10) * 0
+let weight_b_p = vector(10) * 0
+let weight_b_n = vector(10) * 0
 let attenuation_p = 0
 let attenuation_n = 0
 let ctop_p_ff = 0
@@ -126,10 +130,10 @@ alter @vrefn_n_source[acmag] = 0
 let attenuation_p = on_vrefp_p + on_vrefn_p
 let attenuation_n = on_vrefp_n + on_vrefn_n
 
-* Each half a leaves vrefp and each half b joins it, one bit at a time
+* Each half a leaves vrefp and each half b joins it, one channel at a time
 alter @vrefp_p_source[acmag] = 1
 alter @vrefp_n_source[acmag] = 1
-foreach bit 0 1 2 3 4 5 6 7 8
+foreach bit 0 1 2 3 4 5 6 7 8 9
   alter vga$bit dc = $&vdd_value
   op
   ac lin 1 $frequency $frequency
@@ -164,7 +168,7 @@ echo "attenuation_p $&attenuation_p" > weights.txt
 echo "attenuation_n $&attenuation_n" >> weights.txt
 echo "ctop_p_ff $&ctop_p_ff" >> weights.txt
 echo "ctop_n_ff $&ctop_n_ff" >> weights.txt
-foreach bit 0 1 2 3 4 5 6 7 8
+foreach bit 0 1 2 3 4 5 6 7 8 9
   let value = weight_a_p[$bit]
   echo "w_pa $bit $&value" >> weights.txt
   let value = weight_b_p[$bit]
@@ -175,7 +179,7 @@ foreach bit 0 1 2 3 4 5 6 7 8
   echo "w_nb $bit $&value" >> weights.txt
 end
 
-let msb_p_lsb = 1024 * weight_a_p[8]
+let msb_p_lsb = 1024 * (weight_a_p[8] + weight_a_p[9])
 let lsb_p_lsb = 1024 * weight_a_p[0]
 print attenuation_p attenuation_n ctop_p_ff ctop_n_ff msb_p_lsb lsb_p_lsb
 .endc

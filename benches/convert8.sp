@@ -4,96 +4,13 @@ convert8: eight DC inputs from -0.7 V to 0.7 V through the whole converter
 .include ../cells/necsar.spice
 .include adc_fixture.spice
 
-* options
-* KLU and a 5 ns step limit nearly halve the CPU time of the whole-converter
-* transient and left every code of convert8 unchanged at tt.
-.option klu
+* default frame
+.param redundant_level=0
 
-* parameters
-.param tclk={1/fclk}
-.param tedge=1n
+* inputs (V)
 .param vd0=-0.7 vd1=-0.5 vd2=-0.3 vd3=-0.1 vd4=0.1 vd5=0.3 vd6=0.5 vd7=0.7
-* Frame i starts at the rising edge 2.5 tclk + 12 i tclk; its input is set
-* from edge 3 of the frame before, once that frame has stopped sampling.
-.param tchange={5.5*tclk}
-.param tframe={12*tclk}
-.csparam tclk_c={tclk}
-.csparam vdd_c={vdd}
 
-* differential input around vcm through the source impedance
-vinp vinp_src 0 pwl(0 {vcm+vd0/2}
-+ {tchange} {vcm+vd0/2} {tchange+tedge} {vcm+vd1/2}
-+ {tchange+tframe} {vcm+vd1/2} {tchange+tframe+tedge} {vcm+vd2/2}
-+ {tchange+2*tframe} {vcm+vd2/2} {tchange+2*tframe+tedge} {vcm+vd3/2}
-+ {tchange+3*tframe} {vcm+vd3/2} {tchange+3*tframe+tedge} {vcm+vd4/2}
-+ {tchange+4*tframe} {vcm+vd4/2} {tchange+4*tframe+tedge} {vcm+vd5/2}
-+ {tchange+5*tframe} {vcm+vd5/2} {tchange+5*tframe+tedge} {vcm+vd6/2}
-+ {tchange+6*tframe} {vcm+vd6/2} {tchange+6*tframe+tedge} {vcm+vd7/2})
-vinn vinn_src 0 pwl(0 {vcm-vd0/2}
-+ {tchange} {vcm-vd0/2} {tchange+tedge} {vcm-vd1/2}
-+ {tchange+tframe} {vcm-vd1/2} {tchange+tframe+tedge} {vcm-vd2/2}
-+ {tchange+2*tframe} {vcm-vd2/2} {tchange+2*tframe+tedge} {vcm-vd3/2}
-+ {tchange+3*tframe} {vcm-vd3/2} {tchange+3*tframe+tedge} {vcm-vd4/2}
-+ {tchange+4*tframe} {vcm-vd4/2} {tchange+4*tframe+tedge} {vcm-vd5/2}
-+ {tchange+5*tframe} {vcm-vd5/2} {tchange+5*tframe+tedge} {vcm-vd6/2}
-+ {tchange+6*tframe} {vcm-vd6/2} {tchange+6*tframe+tedge} {vcm-vd7/2})
+* conversions
+.include convert8_frames.spice
 
-* digital pins: one start level, normal mode, no forced code
-vstart start_src 0 pwl(0 0 {2*tclk} 0 {2*tclk+tedge} {vdd})
-vtest test_src 0 0
-vfc0 fc0_src 0 0
-vfc1 fc1_src 0 0
-vfc2 fc2_src 0 0
-vfc3 fc3_src 0 0
-vfc4 fc4_src 0 0
-vfc5 fc5_src 0 0
-vfc6 fc6_src 0 0
-vfc7 fc7_src 0 0
-vfc8 fc8_src 0 0
-vfc9 fc9_src 0 0
-
-* probes
-.save v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
-+ v(code5) v(code6) v(code7) v(code8) v(code9)
-+ i(vvdd) i(vvrefp) i(vvrefn)
-
-* control
-.control
-set num_threads=1
-let tclk = tclk_c
-let vhalf = vdd_c/2
-let tstop = 99.5*tclk
-tran 1n $&tstop 0 5n
-
-let inputs = vector(8)
-let inputs = -0.7 + 0.2*inputs
-echo "# vin_v code" > codes.txt
-let frame = 0
-while frame < 8
-  let strobe = frame + 1
-  meas tran tdone when v(done)=$&vhalf rise=$&strobe
-  let tread = tdone + tclk/2
-  let code = 0
-  let bit = 9
-  while bit >= 0
-    meas tran level find v(code$&bit) at=$&tread
-    if level > vhalf
-      let code = code + 2^bit
-    end
-    let bit = bit - 1
-  end
-  let vin = inputs[frame]
-  echo "$&vin $&code" >> codes.txt
-  let frame = frame + 1
-end
-
-* converting from frame 0 edge 0 to frame 7 edge 12
-let tfrom = 2.5*tclk
-let tto = 98.5*tclk
-meas tran ivdd avg i(vvdd) from=$&tfrom to=$&tto
-meas tran ivrefp avg i(vvrefp) from=$&tfrom to=$&tto
-meas tran ivrefn avg i(vvrefn) from=$&tfrom to=$&tto
-let supply = (abs(ivdd) + abs(ivrefp) + abs(ivrefn))*1e6
-echo "supply_ua = $&supply"
-.endc
 .end

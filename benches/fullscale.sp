@@ -32,6 +32,7 @@ vinn vinn_src 0 pwl(0 {vcm-vd0/2}
 * digital pins: one start level, normal mode, no forced code
 vstart start_src 0 pwl(0 0 {2*tclk} 0 {2*tclk+tedge} {vdd})
 vtest test_src 0 0
+vredundant redundant_src 0 0
 vfc0 fc0_src 0 0
 vfc1 fc1_src 0 0
 vfc2 fc2_src 0 0

@@ -22,6 +22,7 @@ vstart start_src 0 pulse(0 {vdd} {2*tclk} 1n 1n {tclk-1n} {13*tclk})
 vinp vinp_src 0 pwl(0 {vcm})
 vinn vinn_src 0 pwl(0 {vcm})
 vtest test_src 0 pwl(0 0)
+vredundant redundant_src 0 0
 vfc0 fc0_src 0 pwl(0 0)
 vfc1 fc1_src 0 pwl(0 0)
 vfc2 fc2_src 0 pwl(0 0)

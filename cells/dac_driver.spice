@@ -13,15 +13,15 @@ xcomplement_p complement passed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad
 .ends dac_channel
 
 .subckt dac_driver
-+ dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8
-+ up0 up1 up2 up3 up4 up5 up6 up7 up8
-+ pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8
-+ pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8
-+ na0 na1 na2 na3 na4 na5 na6 na7 na8
-+ nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8
++ dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9
++ up0 up1 up2 up3 up4 up5 up6 up7 up8 up9
++ pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8 pa9
++ pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9
++ na0 na1 na2 na3 na4 na5 na6 na7 na8 na9
++ nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8 nb9
 + vdd vss
 
-* dn to P's half a and N's half b
+* dn to P's half a and N's half b, channel 8 for C_8m and 9 for C_r
 xdn0 dn0 pa0 nb0 vdd vss dac_channel
 xdn1 dn1 pa1 nb1 vdd vss dac_channel
 xdn2 dn2 pa2 nb2 vdd vss dac_channel
@@ -31,6 +31,7 @@ xdn5 dn5 pa5 nb5 vdd vss dac_channel
 xdn6 dn6 pa6 nb6 vdd vss dac_channel
 xdn7 dn7 pa7 nb7 vdd vss dac_channel
 xdn8 dn8 pa8 nb8 vdd vss dac_channel
+xdn9 dn9 pa9 nb9 vdd vss dac_channel
 
 * up to N's half a and P's half b
 xup0 up0 na0 pb0 vdd vss dac_channel
@@ -42,4 +43,5 @@ xup5 up5 na5 pb5 vdd vss dac_channel
 xup6 up6 na6 pb6 vdd vss dac_channel
 xup7 up7 na7 pb7 vdd vss dac_channel
 xup8 up8 na8 pb8 vdd vss dac_channel
+xup9 up9 na9 pb9 vdd vss dac_channel
 .ends dac_driver

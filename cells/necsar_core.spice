@@ -6,8 +6,8 @@
 .include comparator.spice
 
 .subckt necsar_core vinp vinn vrefp vrefn ibias clk
-+ sample_l dn0_l dn1_l dn2_l dn3_l dn4_l dn5_l dn6_l dn7_l dn8_l
-+ up0_l up1_l up2_l up3_l up4_l up5_l up6_l up7_l up8_l
++ sample_l dn0_l dn1_l dn2_l dn3_l dn4_l dn5_l dn6_l dn7_l dn8_l dn9_l
++ up0_l up1_l up2_l up3_l up4_l up5_l up6_l up7_l up8_l up9_l
 + cmp_l clk_l vdd vddd vss
 
 * logic outputs into the analog domain
@@ -21,6 +21,7 @@ xbd5 dn5_l vss vss vddd vddd dn5 sky130_fd_sc_hd__buf_2
 xbd6 dn6_l vss vss vddd vddd dn6 sky130_fd_sc_hd__buf_2
 xbd7 dn7_l vss vss vddd vddd dn7 sky130_fd_sc_hd__buf_2
 xbd8 dn8_l vss vss vddd vddd dn8 sky130_fd_sc_hd__buf_2
+xbd9 dn9_l vss vss vddd vddd dn9 sky130_fd_sc_hd__buf_2
 xbu0 up0_l vss vss vddd vddd up0 sky130_fd_sc_hd__buf_2
 xbu1 up1_l vss vss vddd vddd up1 sky130_fd_sc_hd__buf_2
 xbu2 up2_l vss vss vddd vddd up2 sky130_fd_sc_hd__buf_2
@@ -30,6 +31,7 @@ xbu5 up5_l vss vss vddd vddd up5 sky130_fd_sc_hd__buf_2
 xbu6 up6_l vss vss vddd vddd up6 sky130_fd_sc_hd__buf_2
 xbu7 up7_l vss vss vddd vddd up7 sky130_fd_sc_hd__buf_2
 xbu8 up8_l vss vss vddd vddd up8 sky130_fd_sc_hd__buf_2
+xbu9 up9_l vss vss vddd vddd up9 sky130_fd_sc_hd__buf_2
 
 * clock and phases
 xphase sample clk s sb lclk vdd vss phase_driver
@@ -40,19 +42,19 @@ xgatep vinp top_p s sb vdd vss tgate
 xgaten vinn top_n s sb vdd vss tgate
 
 * bottom-plate drivers
-xdriver dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8
-+ up0 up1 up2 up3 up4 up5 up6 up7 up8
-+ pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8
-+ pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8
-+ na0 na1 na2 na3 na4 na5 na6 na7 na8
-+ nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8
+xdriver dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9
++ up0 up1 up2 up3 up4 up5 up6 up7 up8 up9
++ pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8 pa9
++ pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9
++ na0 na1 na2 na3 na4 na5 na6 na7 na8 na9
++ nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8 nb9
 + vdd vss dac_driver
 
 * capacitor arrays
-xdacp top_p vrefp vrefn pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8
-+ pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 vdd vss cdac
-xdacn top_n vrefp vrefn na0 na1 na2 na3 na4 na5 na6 na7 na8
-+ nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8 vdd vss cdac
+xdacp top_p vrefp vrefn pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8 pa9
++ pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 vdd vss cdac
+xdacn top_n vrefp vrefn na0 na1 na2 na3 na4 na5 na6 na7 na8 na9
++ nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8 nb9 vdd vss cdac
 
 * comparator and its logic input
 xcomp top_p top_n lclk ibias cmp cmpb vdd vss comparator
@@ -76,6 +78,7 @@ cw_dn5 dn5 vss 3f
 cw_dn6 dn6 vss 3f
 cw_dn7 dn7 vss 3f
 cw_dn8 dn8 vss 3f
+cw_dn9 dn9 vss 3f
 cw_up0 up0 vss 3f
 cw_up1 up1 vss 3f
 cw_up2 up2 vss 3f
@@ -85,6 +88,7 @@ cw_up5 up5 vss 3f
 cw_up6 up6 vss 3f
 cw_up7 up7 vss 3f
 cw_up8 up8 vss 3f
+cw_up9 up9 vss 3f
 cw_pa0 pa0 vss 5f
 cw_pa1 pa1 vss 5f
 cw_pa2 pa2 vss 5f
@@ -94,6 +98,7 @@ cw_pa5 pa5 vss 5f
 cw_pa6 pa6 vss 5f
 cw_pa7 pa7 vss 5f
 cw_pa8 pa8 vss 5f
+cw_pa9 pa9 vss 5f
 cw_pb0 pb0 vss 5f
 cw_pb1 pb1 vss 5f
 cw_pb2 pb2 vss 5f
@@ -103,6 +108,7 @@ cw_pb5 pb5 vss 5f
 cw_pb6 pb6 vss 5f
 cw_pb7 pb7 vss 5f
 cw_pb8 pb8 vss 5f
+cw_pb9 pb9 vss 5f
 cw_na0 na0 vss 5f
 cw_na1 na1 vss 5f
 cw_na2 na2 vss 5f
@@ -112,6 +118,7 @@ cw_na5 na5 vss 5f
 cw_na6 na6 vss 5f
 cw_na7 na7 vss 5f
 cw_na8 na8 vss 5f
+cw_na9 na9 vss 5f
 cw_nb0 nb0 vss 5f
 cw_nb1 nb1 vss 5f
 cw_nb2 nb2 vss 5f
@@ -121,4 +128,5 @@ cw_nb5 nb5 vss 5f
 cw_nb6 nb6 vss 5f
 cw_nb7 nb7 vss 5f
 cw_nb8 nb8 vss 5f
+cw_nb9 nb9 vss 5f
 .ends necsar_core

@@ -207,8 +207,9 @@ behavioural model and its benches.
      - A one-unit array slip moves SNDR by about 0.5 dB, inside the margin,
        and a fault that only rewrites the build copy of cdac.spice is
        caught by the general rebuilt check.
-     - The model fault is a slip worth well over the margin (half a of C6
-       with 32 units, tests/faults/cdac_half_c6.patch), typed out into
+     - The model fault is a slip worth well over the margin (C6 typed with
+       32 units in the array's unit table, tests/faults/cdac_c6_units.patch,
+       since the split of C_8; before it, half a of C6 alone), typed out into
        cells/cdac.spice by its build.
      - fault_circuit_model in CI, caught by sndr at every corner (26.5 dB
        at tt, doc/runs.md).
@@ -248,3 +249,47 @@ behavioural model and its benches.
        and the model on the same inputs within one code of the transistors
        at tt and ss_cold (doc/runs.md); tgate_on_resistance at every corner
        in CI.
+   * - R22
+     - medium
+     - The HD2-below-HD3 stretch row is missed (14.1 dB at one of five
+       seeds at tt, 7.6 dB at ss_cold and 13.5 dB at ff_hot with nominal
+       devices), and signoff/pending did not list it.
+     - Listed in signoff/pending with its best figure. Three recorded
+       attempts on the sampling gate (plate-side dummies, larger devices,
+       a fixed n-well) each missed ff_hot and cost HD3 or gain somewhere,
+       so the gate is unchanged. Runs with the model's tables changed one
+       at a time showed the second harmonic comes from the comparator's
+       offset acting on the quantiser, not from the gates' injection
+       mismatch.
+     - model_sine's five seeds in CI; the pending row;
+       doc/notes/hd2-below-hd3.md.
+   * - R23
+     - high
+     - The plan expected the redundant frame to raise the clock about two
+       times. Decision 6 has no tolerance, so the 16 LSB step before it
+       must settle to 0.5 LSB, and tracking a full-scale change in one
+       sample cycle through (100 + 431) Ohm into 7.05 pF at ss_cold takes
+       about 28.6 ns.
+     - The plan states the corrected limits, and the frame's value is its
+       tolerance. The datasheet states each frame's highest clock and what
+       limits it. Starting tracking at the falling edge after the last
+       decision was not built.
+     - ``make fmax`` at tt and ss_cold on the transistors: the redundant
+       frame is tracking-limited at 32 MHz at ss_cold (27.7 MHz with the
+       logic's delay), the default frame reaches 72 MHz there; the
+       model's prediction beside it (doc/runs.md).
+   * - R25
+     - medium
+     - ``make fmax`` on the transistors leaves out the logic's delay, since
+       the d_cosim logic takes no time, and the flow was timed only at
+       83.3 ns, so the accumulator and the code at a short period sat on
+       paths nothing timed.
+     - The routed clock-to-port delay is added to each half-cycle of the
+       transistors' highest clock, and the flow times the logic at that
+       period and at a fixed list of periods. The sum with each trial's
+       step is formed ahead of the decision, so the decision only selects
+       it. The stated clock is the shortest met period at or above the
+       transistors' one.
+     - ``make fmax`` with ``tclsh scripts/flow.tcl --period NS``: the flow
+       meets from 25 ns (40 MHz), where the pins' read window limits it;
+       tests/fmax.test and tests/flow.test.

@@ -26,7 +26,7 @@ export FAST_HOT_LIB_FILES = $(NECSAR_LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 
 # Synthesis
 # The flow reads the period from a variable of a fixed name in the SDC, which ours
-# does not use, so it is given here.
+# does not use, so it is given here. scripts/flow.tcl passes its own with --period.
 export ABC_CLOCK_PERIOD_IN_PS = 83333
 
 # Floorplan

@@ -1,6 +1,10 @@
 # Timing constraints of sar_logic
 
+# The period can be set through NECSAR_PERIOD_NS, to time the logic at a faster clock.
 set period 83.333
+if {[info exists ::env(NECSAR_PERIOD_NS)]} {
+    set period $::env(NECSAR_PERIOD_NS)
+}
 set half_period [expr {$period / 2.0}]
 
 # Clock
@@ -12,11 +16,11 @@ set_timing_derate -early 0.95 -cell_delay -net_delay
 set_timing_derate -late 1.05 -cell_delay -net_delay
 
 # Control pins
-# The bench moves start, test_en, force_code and reset at falling edges, and the pin
-# buffers add up to 5 ns. The earliest change is taken at the rising edge itself, so a
-# driver that launches them from a rising edge is covered too, and the reset release
-# gets its removal check.
-set control_inputs [get_ports {reset start test_en force_code[*]}]
+# The bench moves start, test_en, redundant, force_code and reset at falling edges,
+# and the pin buffers add up to 5 ns. The earliest change is taken at the rising edge
+# itself, so a driver that launches them from a rising edge is covered too, and the
+# reset release gets its removal check.
+set control_inputs [get_ports {reset start test_en redundant force_code[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $control_inputs
 set_input_delay -clock clk -max [expr {$half_period + 5.0}] $control_inputs
 set_input_delay -clock clk -min 0.0 $control_inputs

@@ -101,3 +101,11 @@ proc flow_report::worst_slack {slacks} {
     }
     return [tcl::mathfunc::min {*}$slacks]
 }
+
+# The longer of the corners' delays
+proc flow_report::worst_delay {delays} {
+    if {[llength $delays] == 0} {
+        error "no delay to compare"
+    }
+    return [tcl::mathfunc::max {*}$delays]
+}

@@ -41,7 +41,16 @@ foreach slack [list $setup $hold] {
         exit 1
     }
 }
+
+# Clock to port of the DAC and sampling controls
+source [file join [file dirname [info script]] clock_to_port.tcl]
+if {[catch {clock_to_port [get_ports {sample dn[*] up[*]}]} clock_to_port]} {
+    puts "timing: $clock_to_port"
+    exit 1
+}
+
 puts [format "setup_slack_ns = %.4f" $setup]
 puts [format "hold_slack_ns = %.4f" $hold]
 puts "slew_violations = [sta::max_slew_violation_count]"
 puts "capacitance_violations = [sta::max_capacitance_violation_count]"
+puts [format "clock_to_port_ns = %.4f" $clock_to_port]

@@ -1,18 +1,22 @@
 `timescale 1ns / 1ps
 
-// Back-to-back conversions of the model at 1 MS/s, of a coherent sine or of DC levels
+// Back-to-back conversions of the model, 12 clock cycles a frame, of a coherent sine or of DC levels
 //   +sine: +points=N +cycles=M +amplitude=VOLTS (peak differential) [+delay=NS]
 //   +levels=FILE: one differential input in volts a line, one frame each
+//   [+clock_hz=HZ], 12e6 (1 MS/s) unless given; [+redundant] for the redundant frame
+//   [+wrong_decision=N] inverts decision N of every frame
 // Codes go to +codes=FILE as index and code, and the model reads +parameters=FILE.
 
 module convert_tb;
 
-    localparam real CLOCK_HZ = 12.0e6;
-    localparam real CLOCK_NS = 1.0e9 / CLOCK_HZ;
-    localparam real FRAME_NS = 12.0 * CLOCK_NS;
     localparam real INPUT_STEP_NS = 1.0;
     localparam real PI = 3.14159265358979;
     localparam int  LEAD_FRAMES = 2;
+
+    // Clock, set from +clock_hz before the clock starts
+    real  clock_hz = 12.0e6;
+    real  clock_ns = 0.0;
+    real  frame_ns = 0.0;
 
     real  vcm = 0.9;
     real  vinp;
@@ -20,6 +24,7 @@ module convert_tb;
     logic clk = 1'b0;
     logic reset = 1'b1;
     logic start = 1'b0;
+    logic redundant = 1'b0;
     logic [9:0] code;
     logic done;
     logic cmp_out;
@@ -42,18 +47,20 @@ module convert_tb;
         .reset     (reset),
         .start     (start),
         .test_en   (1'b0),
+        .redundant (redundant),
         .force_code(10'd0),
         .code      (code),
         .done      (done),
         .cmp_out   (cmp_out)
     );
 
-    // Clock edges at exact multiples of the half period, so the frame rate stays 1 MS/s
+    // Clock edges at exact multiples of the half period, so the frame rate stays exact
     integer edge_count = 0;
 
     initial begin : clock
+        wait (clock_ns > 0.0);
         forever begin
-            #(edge_count * CLOCK_NS / 2.0 + CLOCK_NS / 2.0 - $realtime);
+            #(edge_count * clock_ns / 2.0 + clock_ns / 2.0 - $realtime);
             clk = !clk;
             edge_count++;
         end
@@ -63,7 +70,7 @@ module convert_tb;
     function automatic real differential_at(input real time_ns);
         integer frame;
         if (is_sine) return amplitude * $sin(2.0 * PI * frequency * (time_ns - delay) * 1.0e-9);
-        frame = $rtoi((time_ns - first_edge + 6.0 * CLOCK_NS) / FRAME_NS);
+        frame = $rtoi((time_ns - first_edge + 6.0 * clock_ns) / frame_ns);
         if (frame < LEAD_FRAMES) return level[0];
         if (frame - LEAD_FRAMES >= points) return level[points - 1];
         return level[frame - LEAD_FRAMES];
@@ -79,9 +86,9 @@ module convert_tb;
         frame = 0;
         @(posedge start);
         forever begin
-            window_start = first_edge + frame * FRAME_NS - 1.0;
+            window_start = first_edge + frame * frame_ns - 1.0;
             if (window_start > $realtime) #(window_start - $realtime);
-            while ($realtime < window_start + 2.0 * CLOCK_NS + 2.0) begin
+            while ($realtime < window_start + 2.0 * clock_ns + 2.0) begin
                 difference = differential_at($realtime);
                 vinp = vcm + difference / 2.0;
                 vinn = vcm - difference / 2.0;
@@ -95,13 +102,21 @@ module convert_tb;
         integer file, count, taken;
         real value;
 
+        if ($value$plusargs("clock_hz=%f", clock_hz) && !(clock_hz > 1.0e6 && clock_hz < 1.0e9))
+            $fatal(1, "convert_tb: +clock_hz=%g is outside 1 MHz to 1 GHz", clock_hz);
+        clock_ns = 1.0e9 / clock_hz;
+        frame_ns = 12.0 * clock_ns;
+
+        if ($value$plusargs("wrong_decision=%d", count)) dut.wrong_decision = count;
+
         is_sine = !$value$plusargs("levels=%s", levels_path);
+        redundant = $test$plusargs("redundant");
         if (!$value$plusargs("codes=%s", codes_path)) $fatal(1, "convert_tb: no +codes=FILE");
         if (is_sine) begin
             if (!$value$plusargs("points=%d", points) || !$value$plusargs("cycles=%d", cycles) ||
                 !$value$plusargs("amplitude=%f", amplitude))
                 $fatal(1, "convert_tb: a sine needs +points, +cycles and +amplitude");
-            frequency = cycles * 1.0e9 / (points * FRAME_NS);
+            frequency = cycles * 1.0e9 / (points * frame_ns);
             if ($value$plusargs("delay=%f", delay)) ;
         end else begin
             file = $fopen(levels_path, "r");
@@ -124,7 +139,7 @@ module convert_tb;
         repeat (3) @(negedge clk);
         reset = 1'b0;
         @(negedge clk);
-        first_edge = $realtime + CLOCK_NS / 2.0;
+        first_edge = $realtime + clock_ns / 2.0;
         start = 1'b1;
 
         file = $fopen(codes_path, "w");

@@ -2,12 +2,14 @@
 
 // Behavioural model of necsar around its own SAR logic, rtl/sar_logic.sv. Each side's top
 // plate tracks its input through the sampling gate while sample is high, as a first-order
-// lag whose time constant follows the gate's on-resistance at the plate's voltage, and
-// keeps the gate's injection and the comparator's input charge when the gate opens. The
+// lag whose time constant follows the gate's on-resistance at the plate's voltage and the
+// time since the gate closed, and keeps the gate's injection and the comparator's input charge when the gate opens. The
 // logic then switches the measured half weights, and the comparator decides on every
-// falling clock edge from the plates' difference, its offset and its noise. The figures
-// come from a parameter file (+parameters=FILE) written from block runs at one corner and
-// seed; with none the model is an ideal converter.
+// falling clock edge from the plates' difference, its offset and its noise. Each DAC
+// channel's step reaches the comparator late, through a delay and a single pole of its own
+// and then the preamp's pole, so a step that has not settled by the latch's edge leaves a
+// residue. The figures come from a parameter file (+parameters=FILE) written from block
+// runs at one corner and seed; with none the model is an ideal converter.
 
 module necsar_model (
     input  real        vinp,
@@ -16,6 +18,7 @@ module necsar_model (
     input  logic       reset,
     input  logic       start,
     input  logic       test_en,
+    input  logic       redundant,
     input  logic [9:0] force_code,
     output logic [9:0] code,
     output logic       done,
@@ -25,6 +28,10 @@ module necsar_model (
     localparam real BOLTZMANN = 1.380649e-23;
     localparam real TRACK_STEP_NS = 1.0;
     localparam int  TABLE_SIZE = 64;
+    localparam real SETTLING_STEP_NS = 0.5;
+    localparam real SETTLING_WINDOW_NS = 32.0;
+    localparam int  TRACK_TIMES = 64;
+    localparam int  TRACK_LEVELS = 16;
 
     // Block figures, ideal until a parameter file is read
     real vrefp = 1.3;
@@ -37,10 +44,19 @@ module necsar_model (
     real noise_rms = 0.0;
     real ktc_scale = 0.0;
     integer seed = 1;
-    real w_pa [0:8];
-    real w_pb [0:8];
-    real w_na [0:8];
-    real w_nb [0:8];
+    real w_pa [0:9];
+    real w_pb [0:9];
+    real w_na [0:9];
+    real w_nb [0:9];
+    real dac_tau [0:9];
+    real dac_delay [0:9];
+    real preamp_tau = 0.0;
+    real latch_delay = 0.0;
+    logic settling = 1'b0;
+
+    // Decision to invert, counted from the first after the gate opens, 0 for none
+    integer wrong_decision = 0;
+    integer decision_number = 0;
 
     // Tables against the plate or differential voltage: on-resistance, injection on each
     // side and the comparator's differential input charge
@@ -57,25 +73,47 @@ module necsar_model (
     real    ron_step = 1.0;
     logic   ron_even = 1'b1;
 
+    // Start of tracking: the on-resistance's factor over the DC table against the time
+    // since sample rose and the side's input level, on an even grid of each
+    real    track_factor [0:TRACK_LEVELS-1][0:TRACK_TIMES-1];
+    real    track_times [0:TRACK_TIMES-1];
+    real    track_levels [0:TRACK_LEVELS-1];
+    integer track_time_count = 0;
+    integer track_level_count = 0;
+    integer track_index = 0;
+    logic   dac_returning = 1'b0;
+
     // State
     real  top_p = 0.9;
     real  top_n = 0.9;
     logic tracking = 1'b0;
     real  track_time = 0.0;
+    real  track_start = 0.0;
     real  track_input_p = 0.9;
     real  track_input_n = 0.9;
     logic cmp = 1'b0;
     logic sample;
-    logic [8:0] dn;
-    logic [8:0] up;
+    logic [9:0] dn;
+    logic [9:0] up;
     integer noise_seed;
     integer sampling_seed;
+
+    // Settling state of each channel's differential step: the target, the plates' share
+    // and the preamp's share, all at channel_time, and a change that the delay still holds
+    real  channel_time [0:9];
+    real  channel_target [0:9];
+    real  channel_plate [0:9];
+    real  channel_preamp [0:9];
+    logic change_pending [0:9];
+    real  change_time [0:9];
+    real  change_target [0:9];
 
     sar_logic logic_core (
         .clk       (clk),
         .reset     (reset),
         .start     (start),
         .test_en   (test_en),
+        .redundant (redundant),
         .force_code(force_code),
         .cmp       (cmp),
         .sample    (sample),
@@ -123,33 +161,144 @@ module necsar_model (
         return ron_value[k] + (ron_value[k + 1] - ron_value[k]) * (position - k);
     endfunction
 
+    // Factor of the start-of-tracking table, bilinear on its grid and held flat beyond it
+    function automatic real track_factor_at(input real since, input real level);
+        integer i, j;
+        real ft, fl, low, high;
+        if (track_level_count == 0) return 1.0;
+        // time only moves on while the gate tracks, so the search starts where it ended
+        i = track_index;
+        while (i < track_time_count - 2 && since > track_times[i + 1]) i++;
+        track_index = i;
+        j = 0;
+        while (j < track_level_count - 2 && level > track_levels[j + 1]) j++;
+        if (track_time_count == 1) ft = 0.0;
+        else ft = (since - track_times[i]) / (track_times[i + 1] - track_times[i]);
+        if (track_level_count == 1) fl = 0.0;
+        else fl = (level - track_levels[j]) / (track_levels[j + 1] - track_levels[j]);
+        ft = (ft < 0.0) ? 0.0 : (ft > 1.0) ? 1.0 : ft;
+        fl = (fl < 0.0) ? 0.0 : (fl > 1.0) ? 1.0 : fl;
+        low = track_factor[j][i] + ft * (track_factor[j][i + (track_time_count > 1)] - track_factor[j][i]);
+        if (track_level_count == 1) return low;
+        high = track_factor[j + 1][i] + ft * (track_factor[j + 1][i + (track_time_count > 1)] - track_factor[j + 1][i]);
+        return low + fl * (high - low);
+    endfunction
+
+    // Rows come level by level, each with the same rising times
+    integer track_rows_in_level = 0;
+
+    task automatic add_track_row(input real level, input real since, input real value, input string path);
+        if (track_level_count == 0 || level != track_levels[track_level_count - 1]) begin
+            if (track_level_count > 0 && level < track_levels[track_level_count - 1])
+                $fatal(1, "necsar_model: track_ron levels in %0s do not rise at %g", path, level);
+            if (track_level_count > 0 && track_rows_in_level != track_time_count)
+                $fatal(1, "necsar_model: track_ron level %g in %0s has %0d times, not %0d", track_levels[track_level_count - 1],
+                       path, track_rows_in_level, track_time_count);
+            if (track_level_count >= TRACK_LEVELS)
+                $fatal(1, "necsar_model: track_ron in %0s holds more than %0d levels", path, TRACK_LEVELS);
+            track_levels[track_level_count] = level;
+            track_level_count++;
+            track_rows_in_level = 0;
+        end
+        if (track_level_count == 1) begin
+            if (track_rows_in_level >= TRACK_TIMES)
+                $fatal(1, "necsar_model: track_ron in %0s holds more than %0d times", path, TRACK_TIMES);
+            if (track_rows_in_level > 0 && since <= track_times[track_rows_in_level - 1])
+                $fatal(1, "necsar_model: track_ron times in %0s do not rise at %g", path, since);
+            track_times[track_rows_in_level] = since;
+            track_time_count = track_rows_in_level + 1;
+        end else if (track_rows_in_level >= track_time_count || since != track_times[track_rows_in_level]) begin
+            $fatal(1, "necsar_model: track_ron level %g in %0s has other times than the first level", level, path);
+        end
+        if (!(value > 0.0))
+            $fatal(1, "necsar_model: track_ron factor %g in %0s is not positive", value, path);
+        track_factor[track_level_count - 1][track_rows_in_level] = value;
+        track_rows_in_level++;
+    endtask
+
     // Array: a decision of 1 on bit k takes P's half a down and N's half b up, a decision
     // of 0 takes P's half b up and N's half a down
     function automatic real dac_p();
         real sum = 0.0;
-        for (int k = 0; k <= 8; k++) sum = sum + (vrefp - vrefn) * (up[k] * w_pb[k] - dn[k] * w_pa[k]);
+        for (int k = 0; k <= 9; k++) sum = sum + (vrefp - vrefn) * (up[k] * w_pb[k] - dn[k] * w_pa[k]);
         return sum;
     endfunction
 
     function automatic real dac_n();
         real sum = 0.0;
-        for (int k = 0; k <= 8; k++) sum = sum + (vrefp - vrefn) * (dn[k] * w_nb[k] - up[k] * w_na[k]);
+        for (int k = 0; k <= 9; k++) sum = sum + (vrefp - vrefn) * (dn[k] * w_nb[k] - up[k] * w_na[k]);
         return sum;
     endfunction
+
+    // Differential target of one channel
+    function automatic real channel_step(input integer k);
+        return (vrefp - vrefn) * (up[k] * (w_pb[k] + w_na[k]) - dn[k] * (w_pa[k] + w_nb[k]));
+    endfunction
+
+    // Moves one channel's state to time t, exactly: the plates' share relaxes to the target
+    // with dac_tau, and the preamp's share follows it through preamp_tau.
+    task automatic relax(input integer k, input real t);
+        real h, plate_error, preamp_error, plate_decay, preamp_decay, tau;
+        h = (t - channel_time[k]) * 1.0e-9;
+        if (h <= 0.0) return;
+        tau = dac_tau[k];
+        plate_error = channel_plate[k] - channel_target[k];
+        preamp_error = channel_preamp[k] - channel_target[k];
+        plate_decay = (tau > 0.0) ? $exp(-h / tau) : 0.0;
+        preamp_decay = (preamp_tau > 0.0) ? $exp(-h / preamp_tau) : 0.0;
+        if (tau == 0.0 && preamp_tau == 0.0)
+            preamp_error = 0.0;
+        else if ($abs(tau - preamp_tau) < 1.0e-3 * preamp_tau)
+            preamp_error = preamp_error * preamp_decay + plate_error * (h / preamp_tau) * preamp_decay;
+        else
+            preamp_error = preamp_error * preamp_decay
+                         + plate_error * tau / (tau - preamp_tau) * (plate_decay - preamp_decay);
+        plate_error = plate_error * plate_decay;
+        // a residue below a picovolt is taken as settled, so idle channels cost nothing
+        if ($abs(plate_error) < 1.0e-12 && $abs(preamp_error) < 1.0e-12) begin
+            plate_error = 0.0;
+            preamp_error = 0.0;
+        end
+        channel_plate[k] = channel_target[k] + plate_error;
+        channel_preamp[k] = channel_target[k] + preamp_error;
+        channel_time[k] = t;
+    endtask
+
+    task automatic advance(input integer k, input real t);
+        if (change_pending[k] && change_time[k] <= t) begin
+            relax(k, change_time[k]);
+            channel_target[k] = change_target[k];
+            change_pending[k] = 1'b0;
+        end
+        if (!change_pending[k] && channel_plate[k] == channel_target[k]
+            && channel_preamp[k] == channel_target[k]) begin
+            channel_time[k] = t;
+            return;
+        end
+        relax(k, t);
+    endtask
 
     // Parameter file
     initial begin : read_parameters
         string path;
         integer file, count, bit_index, which;
         reg [8*24-1:0] name;
-        real level, value;
+        real level, value, time_value;
 
         for (int t = 0; t <= 3; t++) table_rows[t] = 0;
-        for (int k = 0; k <= 8; k++) begin
-            w_pa[k] = (2.0 ** k) / 1024.0;
+        // channel 8 is C_8m (240 units) and channel 9 is C_r (16 units)
+        for (int k = 0; k <= 9; k++) begin
+            w_pa[k] = (k == 9 ? 16.0 : k == 8 ? 240.0 : 2.0 ** k) / 1024.0;
             w_pb[k] = w_pa[k];
             w_na[k] = w_pa[k];
             w_nb[k] = w_pa[k];
+            dac_tau[k] = 0.0;
+            dac_delay[k] = 0.0;
+            channel_time[k] = 0.0;
+            channel_target[k] = 0.0;
+            channel_plate[k] = 0.0;
+            channel_preamp[k] = 0.0;
+            change_pending[k] = 1'b0;
         end
 
         if ($value$plusargs("parameters=%s", path)) begin
@@ -168,9 +317,18 @@ module necsar_model (
                     else if (name == "noise_rms")   count = $fscanf(file, "%f", noise_rms);
                     else if (name == "ktc_scale")   count = $fscanf(file, "%f", ktc_scale);
                     else if (name == "seed")        count = $fscanf(file, "%d", seed);
+                    else if (name == "preamp_tau")  count = $fscanf(file, "%f", preamp_tau);
+                    else if (name == "latch_delay") count = $fscanf(file, "%f", latch_delay);
+                    else if (name == "dac_tau" || name == "dac_delay") begin
+                        count = $fscanf(file, "%d %f", bit_index, value) - 1;
+                        if (count != 1 || bit_index < 0 || bit_index > 9 || value < 0.0)
+                            $fatal(1, "necsar_model: bad settling line %0s %0d in %0s", name, bit_index, path);
+                        if (name == "dac_tau") dac_tau[bit_index] = value;
+                        else dac_delay[bit_index] = value * 1.0e9;
+                    end
                     else if (name == "w_pa" || name == "w_pb" || name == "w_na" || name == "w_nb") begin
                         count = $fscanf(file, "%d %f", bit_index, value) - 1;
-                        if (count != 1 || bit_index < 0 || bit_index > 8)
+                        if (count != 1 || bit_index < 0 || bit_index > 9)
                             $fatal(1, "necsar_model: bad weight line %0s %0d in %0s", name, bit_index, path);
                         if (name == "w_pa") w_pa[bit_index] = value;
                         if (name == "w_pb") w_pb[bit_index] = value;
@@ -187,6 +345,9 @@ module necsar_model (
                         table_x[which][table_rows[which]] = level;
                         table_y[which][table_rows[which]] = value;
                         table_rows[which]++;
+                    end else if (name == "track_ron") begin
+                        count = $fscanf(file, "%f %f %f", level, time_value, value) - 2;
+                        add_track_row(level, time_value, value, path);
                     end else begin
                         $fatal(1, "necsar_model: unknown parameter %0s in %0s", name, path);
                     end
@@ -194,6 +355,9 @@ module necsar_model (
                 end
             end
             $fclose(file);
+            if (track_level_count > 0 && track_rows_in_level != track_time_count)
+                $fatal(1, "necsar_model: track_ron level %g in %0s has %0d times, not %0d", track_levels[track_level_count - 1],
+                       path, track_rows_in_level, track_time_count);
         end
 
         for (int t = 0; t <= 3; t++) begin
@@ -214,19 +378,64 @@ module necsar_model (
 
         noise_seed = seed;
         sampling_seed = seed + 7919;
+        if (preamp_tau < 0.0 || latch_delay < 0.0)
+            $fatal(1, "necsar_model: a negative preamp_tau or latch_delay in %0s", path);
+        latch_delay = latch_delay * 1.0e9;
+        settling = preamp_tau > 0.0 || latch_delay > 0.0;
+        for (int k = 0; k <= 9; k++) settling = settling || dac_tau[k] > 0.0 || dac_delay[k] > 0.0;
     end
 
-    // Tracking: dv/dt = (vin - v) / tau(v), with tau(v) = (ron(v) + rsrc) * c_top. The input
-    // holds its value between changes, so each interval is integrated exactly, in steps of
-    // at most TRACK_STEP_NS with tau taken at the start of each step.
+    // A switched channel moves its target after its delay. The next change comes a clock
+    // period later, so one pending change a channel is enough.
+    always @(dn or up) begin : schedule
+        real target;
+        for (int k = 0; k <= 9; k++) begin
+            target = channel_step(k);
+            if (target != (change_pending[k] ? change_target[k] : channel_target[k])) begin
+                advance(k, $realtime);
+                if (change_pending[k])
+                    $fatal(1, "necsar_model: channel %0d changes again within its delay of %g ns", k, dac_delay[k]);
+                change_pending[k] = 1'b1;
+                change_time[k] = $realtime + dac_delay[k];
+                change_target[k] = target;
+            end
+        end
+    end
+
+    // Tracking: dv/dt = (vin - v) / tau(v), with tau(v) = (ron(v) * factor + rsrc) * c_top. The
+    // input holds its value between changes, so each interval is integrated in steps of at
+    // most TRACK_STEP_NS, with ron taken at the step's start and the rest at its middle. The
+    // factor follows the time
+    // since sample rose (wells still on their way from the rails, array settling behind the
+    // plate). With settling figures the DAC returns to its start while the gate tracks, so
+    // the plates carry the part of its step still to come, and the gate pulls each side to
+    // its input less its half of that part. The steps shrink to SETTLING_STEP_NS for the
+    // first SETTLING_WINDOW_NS, where the factor and the DAC's return change quickly.
     task automatic track_to(input real now);
-        real step;
+        real step, middle, pending, plate_p, plate_n, factor_p, factor_n;
+        real longest;
         while (now - track_time > 1.0e-6) begin
-            step = (now - track_time > TRACK_STEP_NS) ? TRACK_STEP_NS : now - track_time;
-            top_p = track_input_p + (top_p - track_input_p)
-                    * $exp(-step * 1.0e-9 / ((ron_at(top_p) + rsrc) * c_top_p));
-            top_n = track_input_n + (top_n - track_input_n)
-                    * $exp(-step * 1.0e-9 / ((ron_at(top_n) + rsrc) * c_top_n));
+            longest = ((settling || track_level_count > 0) && track_time - track_start < SETTLING_WINDOW_NS)
+                    ? SETTLING_STEP_NS : TRACK_STEP_NS;
+            step = (now - track_time > longest) ? longest : now - track_time;
+            middle = track_time + step / 2.0;
+            pending = 0.0;
+            if (dac_returning) begin
+                dac_returning = 1'b0;
+                for (int k = 0; k <= 9; k++) begin
+                    advance(k, middle);
+                    pending = pending + channel_plate[k];
+                    dac_returning = dac_returning || change_pending[k] || channel_plate[k] != channel_target[k];
+                end
+            end
+            plate_p = top_p + pending / 2.0;
+            plate_n = top_n - pending / 2.0;
+            factor_p = track_factor_at(middle - track_start, track_input_p);
+            factor_n = track_factor_at(middle - track_start, track_input_n);
+            top_p = track_input_p - pending / 2.0 + (top_p - track_input_p + pending / 2.0)
+                    * $exp(-step * 1.0e-9 / ((ron_at(plate_p) * factor_p + rsrc) * c_top_p));
+            top_n = track_input_n + pending / 2.0 + (top_n - track_input_n - pending / 2.0)
+                    * $exp(-step * 1.0e-9 / ((ron_at(plate_n) * factor_n + rsrc) * c_top_n));
             track_time = track_time + step;
         end
         track_time = now;
@@ -238,6 +447,9 @@ module necsar_model (
     always @(posedge sample) begin
         tracking = 1'b1;
         track_time = $realtime;
+        track_start = $realtime;
+        track_index = 0;
+        dac_returning = settling;
         track_input_p = vinp;
         track_input_n = vinn;
     end
@@ -263,13 +475,36 @@ module necsar_model (
         charge_shift = look_up(CHARGE, top_p - top_n) / (c_top_p + c_top_n);
         top_p = top_p + injection_p + ktc_p + charge_shift;
         top_n = top_n + injection_n + ktc_n - charge_shift;
+
+        // The plates already carry the DAC's position at the opening, so the comparator
+        // sees the plates plus the DAC from here on. The preamp has followed the plates.
+        for (int k = 0; k <= 9; k++) begin
+            advance(k, $realtime);
+            channel_preamp[k] = channel_plate[k];
+        end
     end
 
-    // Comparator: decides after every falling clock edge and holds until the next
+    // Comparator: decides at the latch clock's edge after every falling clock edge, on the
+    // preamp's output, and holds until the next. The first falling edge after the gate
+    // opens gives decision 1 of either frame.
+    always @(negedge sample) decision_number = 0;
+
     always @(negedge clk) begin : decide
         real difference;
-        difference = (top_p + dac_p()) - (top_n + dac_n());
-        cmp <= (difference - offset + noise_rms * $dist_normal(noise_seed, 0, 1000000) * 1.0e-6) > 0.0;
+        logic decision;
+        if (settling) begin
+            difference = top_p - top_n;
+            for (int k = 0; k <= 9; k++) begin
+                advance(k, $realtime + latch_delay);
+                difference = difference + channel_preamp[k];
+            end
+        end else begin
+            difference = (top_p + dac_p()) - (top_n + dac_n());
+        end
+        decision = (difference - offset + noise_rms * $dist_normal(noise_seed, 0, 1000000) * 1.0e-6) > 0.0;
+        decision_number++;
+        if (decision_number == wrong_decision) decision = !decision;
+        cmp <= decision;
     end
 
 endmodule

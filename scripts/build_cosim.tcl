@@ -55,11 +55,11 @@ if {![file exists $library]} {
 }
 
 # Port vectors
-# A port of a different width would still build, and the deck would then read
-# shifted bits, so the widths that the shim saw are checked here.
+# A port of a different width or order would still build, and the deck would then
+# read shifted bits, so the widths and the order that the shim saw are checked here.
 set expected {
-    inputs.h  {VL_DATA(16,din,14,0)}
-    outputs.h {VL_DATA(,dout,30,0)}
+    inputs.h  {VL_DATA(16,din,15,0)}
+    outputs.h {VL_DATA(16,pins,11,0) VL_DATA(,dac,20,0)}
 }
 foreach {header line} $expected {
     set path [file join $build necsar_cosim_obj_dir $header]
@@ -70,7 +70,7 @@ foreach {header line} $expected {
     set body [read $channel]
     close $channel
     set ports [lsearch -all -inline -glob [split $body \n] VL_DATA*]
-    if {$ports ne [list $line]} {
+    if {$ports ne $line} {
         fail "$header holds {$ports}, expected {$line}"
     }
 }

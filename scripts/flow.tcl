@@ -1,5 +1,10 @@
 # SAR logic through the stock OpenROAD flow, timed at its slow and fast corners and
 # simulated as routed
+#
+#   tclsh scripts/flow.tcl ?--period NS? ?--work DIR?
+#
+# The period defaults to the converter's 83.333 ns (12 MHz) and the work folder to
+# build/flow.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -9,8 +14,6 @@ source [file join $root flow reports.tcl]
 set gate_bench {top logic_bench files {model/logic_bench.sv model/necsar_model.sv}}
 
 set work [file join $root build flow]
-set results [file join $work results sky130hd sar_logic base]
-set logs [file join $work logs sky130hd sar_logic base]
 
 proc fail {message} {
     puts stderr "flow: $message"
@@ -39,6 +42,33 @@ proc read_file {path} {
     return $text
 }
 
+# Clock period
+set period 83.333
+set arguments $argv
+while {[llength $arguments] > 0} {
+    set arguments [lassign $arguments word]
+    if {$word eq "--period"} {
+        if {[llength $arguments] == 0} {
+            fail "--period needs a value"
+        }
+        set arguments [lassign $arguments period]
+        if {![string is double -strict $period] || $period <= 0.0} {
+            fail "--period takes a clock period in ns, not $period"
+        }
+    } elseif {$word eq "--work"} {
+        if {[llength $arguments] == 0} {
+            fail "--work needs a folder"
+        }
+        set arguments [lassign $arguments work]
+        set work [file normalize $work]
+    } else {
+        fail "unknown argument $word, expected --period NS or --work DIR"
+    }
+}
+set results [file join $work results sky130hd sar_logic base]
+set logs [file join $work logs sky130hd sar_logic base]
+set env(NECSAR_PERIOD_NS) $period
+
 foreach name {FLOW_HOME PDK_ROOT} {
     if {![info exists env($name)] || ![file isdirectory $env($name)]} {
         fail "$name names no folder"
@@ -46,7 +76,8 @@ foreach name {FLOW_HOME PDK_ROOT} {
 }
 set cells [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd]
 set config [file join $root flow config.mk]
-set orfs [list make -j1 -C $env(FLOW_HOME) DESIGN_CONFIG=$config WORK_HOME=$work]
+set orfs [list make -j1 -C $env(FLOW_HOME) DESIGN_CONFIG=$config WORK_HOME=$work \
+    ABC_CLOCK_PERIOD_IN_PS=[expr {round($period * 1000.0)}]]
 
 # Clean start
 # Every run starts from an empty folder, so no figure comes from an earlier run.
@@ -84,7 +115,7 @@ if {[catch {flow_report::route_violations [read_file $metrics]} route_violations
 }
 
 # Timing, one corner at a time
-set figures {setup_slack_ns hold_slack_ns slew_violations capacitance_violations}
+set figures {setup_slack_ns hold_slack_ns slew_violations capacitance_violations clock_to_port_ns}
 set timing [dict create]
 dict for {corner liberty} $corners {
     set env(NECSAR_ODB) [file join $results 6_final.odb]
@@ -124,8 +155,9 @@ if {$status && $gate_failures == 0} {
 }
 
 # Figures
+puts "period_ns = $period"
 foreach corner [dict keys $corners] {
-    foreach name {setup_slack hold_slack} {
+    foreach name {setup_slack hold_slack clock_to_port} {
         puts "${name}_${corner}_ns = [dict get $timing $corner ${name}_ns]"
     }
 }
@@ -133,6 +165,8 @@ foreach name {setup_slack hold_slack} {
     set slacks [lmap corner [dict keys $corners] {dict get $timing $corner ${name}_ns}]
     puts "${name}_ns = [flow_report::worst_slack $slacks]"
 }
+set delays [lmap corner [dict keys $corners] {dict get $timing $corner clock_to_port_ns}]
+puts "clock_to_port_ns = [flow_report::worst_delay $delays]"
 foreach name {slew_violations capacitance_violations} {
     set counts [lmap corner [dict keys $corners] {dict get $timing $corner $name}]
     puts "$name = [tcl::mathfunc::max {*}$counts]"

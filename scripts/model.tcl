@@ -1,12 +1,15 @@
 #!/usr/bin/env tclsh
 # Behavioural model benches: block runs at signoff's corner and seed, then the model
-#   tclsh scripts/model.tcl sine     model_sine: sndr_db sfdr_dbc hd2_below_hd3_db enob
-#   tclsh scripts/model.tcl agree    model_agree: agree_lsb against the transistor convert8
+#   tclsh scripts/model.tcl sine             model_sine: sndr_db sfdr_dbc hd2_below_hd3_db enob
+#   tclsh scripts/model.tcl sine_redundant   the same figures for the redundant frame
+#   tclsh scripts/model.tcl agree            model_agree: agree_lsb against the transistor convert8
+#   tclsh scripts/model.tcl fmax             fmax_default_mhz and fmax_redundant_mhz (not in CI)
 
 set scripts [file dirname [file normalize [info script]]]
 source [file join $scripts blocks.tcl]
 source [file join $scripts line_departure.tcl]
 source [file join $scripts spectrum.tcl]
+source [file join $scripts fmax.tcl]
 
 namespace eval model {
     variable root [file dirname $::scripts]
@@ -16,6 +19,17 @@ namespace eval model {
     variable cycles 1637
     variable backoff_db 1.0
     variable vref_span 0.8
+    # The fmax search takes the transistor run's clocks and converts these levels
+    variable lsb_volts [expr {1.6 / 1024}]
+    # Thresholds in LSB where a late step shows first: 0 (decision 1, after the sample),
+    # +-256 (decision 2 after the default frame's C_8), 384 (decision 3), 240 (decision 2
+    # of the redundant frame), +-96 (decision 6 after the 16 LSB step of C_4) and 112
+    # (decision 7 after C_r)
+    variable fmax_thresholds {0 256 -256 384 240 96 -96 112}
+    variable fmax_offsets {-1.5 -1.0 -0.5 -0.25 0.25 0.5 1.0 1.5}
+    # Each level follows a frame at the opposite end of the range, so the sample has to
+    # track most of full scale.
+    variable fmax_prelude 0.75
 }
 
 proc model::fail {message} {
@@ -49,7 +63,7 @@ proc model::read_weights {path} {
     set result [dict create]
     foreach entry [lines $path] {
         lassign $entry number line
-        if {[regexp {^(w_[pn][ab])\s+([0-8])\s+(\S+)$} $line -> name bit value]} {
+        if {[regexp {^(w_[pn][ab])\s+([0-9])\s+(\S+)$} $line -> name bit value]} {
             dict set result $name $bit [line_departure::number $value "$path:$number"]
         } elseif {[regexp {^(\w+)\s+(\S+)$} $line -> name value]} {
             dict set result $name [line_departure::number $value "$path:$number"]
@@ -58,7 +72,7 @@ proc model::read_weights {path} {
         }
     }
     foreach name {w_pa w_pb w_na w_nb} {
-        for {set bit 0} {$bit <= 8} {incr bit} {
+        for {set bit 0} {$bit <= 9} {incr bit} {
             if {![dict exists $result $name $bit]} {
                 error "$path holds no $name for bit $bit"
             }
@@ -68,6 +82,38 @@ proc model::read_weights {path} {
         if {![dict exists $result $name]} {
             error "$path holds no $name"
         }
+    }
+    return $result
+}
+
+# Rows "dac channel tau delay step" of the settling bench, as a dict of {tau delay} by
+# channel. Channels 0 to 3 take channel 4's figures: the same switch on less capacitance.
+proc model::read_settling {path} {
+    set measured [dict create]
+    foreach entry [lines $path] {
+        lassign $entry number line
+        if {[string index $line 0] eq "*"} {
+            continue
+        }
+        if {![regexp {^dac\s+(c8|[0-9])\s+(\S+)\s+(\S+)\s+(\S+)$} $line -> channel tau delay step]} {
+            error "$path:$number: unparsed line '$line'"
+        }
+        set tau [line_departure::number $tau "$path:$number"]
+        set delay [line_departure::number $delay "$path:$number"]
+        line_departure::number $step "$path:$number"
+        if {$tau <= 0 || $tau > 1e-7 || $delay < -1e-9 || $delay > 1e-7} {
+            error "$path:$number: tau $tau s and delay $delay s are no settling figures"
+        }
+        dict set measured $channel [list $tau [expr {max($delay, 0.0)}]]
+    }
+    foreach channel {c8 4 5 6 7 8 9} {
+        if {![dict exists $measured $channel]} {
+            error "$path holds no step of channel $channel"
+        }
+    }
+    set result [dict create c8 [dict get $measured c8]]
+    for {set channel 0} {$channel <= 9} {incr channel} {
+        dict set result $channel [dict get $measured [expr {$channel < 4 ? 4 : $channel}]]
     }
     return $result
 }
@@ -92,6 +138,83 @@ proc model::read_columns {path columns} {
     return $result
 }
 
+# Piecewise-linear look-up in rows of {x y}, held flat beyond the ends
+proc model::interpolate {rows x} {
+    set first [lindex $rows 0]
+    if {$x <= [lindex $first 0]} {
+        return [lindex $first 1]
+    }
+    foreach previous [lrange $rows 0 end-1] next [lrange $rows 1 end] {
+        lassign $previous x0 y0
+        lassign $next x1 y1
+        if {$x <= $x1} {
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+    return [lindex $rows end 1]
+}
+
+# Factor over the DC on-resistance at the start of tracking, from the rows of tgate_track
+# (time, then each side's final level, input, pin and plate). Each side's local time
+# constant, -residue over its slope, gives the resistance that a single pole on c_top
+# would need. Where a residue has fallen below 0.3 mV its slope is noise, so the last
+# factor is kept. Returns rows {level time_ns factor}, levels rising, times 1 to 29 ns.
+proc model::track_factors {rows ron c_top rsrc} {
+    set cases {}
+    set current {}
+    foreach row $rows {
+        if {[lindex $row 0] == 0 && [llength $current] > 0} {
+            lappend cases $current
+            set current {}
+        }
+        lappend current $row
+    }
+    if {[llength $current] > 0} {
+        lappend cases $current
+    }
+    set by_level [dict create]
+    foreach case $cases {
+        if {[llength $case] < 61} {
+            error "tgate_track: a case holds [llength $case] times, expected 61"
+        }
+        foreach offset {1 5} {
+            set level [format %.3f [lindex $case 0 $offset]]
+            set factor 1.0
+            for {set j 1} {$j < 59} {incr j} {
+                lassign [lrange [lindex $case $j] 0 end] time
+                set final [lindex $case $j $offset]
+                set residue [expr {[lindex $case $j [expr {$offset + 3}]] - $final}]
+                set before [expr {[lindex $case [expr {$j - 1}] [expr {$offset + 3}]] - $final}]
+                set after [expr {[lindex $case [expr {$j + 1}] [expr {$offset + 3}]] - $final}]
+                set step [expr {[lindex $case [expr {$j + 1}] 0] - [lindex $case [expr {$j - 1}] 0]}]
+                set slope [expr {($after - $before) / $step}]
+                if {abs($residue) > 3e-4 && $residue * $slope < 0} {
+                    set tau [expr {-$residue / $slope}]
+                    set plate [lindex $case $j [expr {$offset + 3}]]
+                    set factor [expr {min(max(($tau / $c_top - $rsrc) / [interpolate $ron $plate], 0.5), 10.0)}]
+                }
+                if {$j % 2 == 0} {
+                    dict lappend by_level $level [list [expr {round($time * 1e9)}] $factor]
+                }
+            }
+        }
+    }
+    set result {}
+    foreach level [lsort -real [dict keys $by_level]] {
+        set sums [dict create]
+        set counts [dict create]
+        foreach entry [dict get $by_level $level] {
+            lassign $entry time factor
+            dict incr counts $time
+            dict set sums $time [expr {[expr {[dict exists $sums $time] ? [dict get $sums $time] : 0.0}] + $factor}]
+        }
+        foreach time [lsort -integer [dict keys $sums]] {
+            lappend result [list $level $time [expr {[dict get $sums $time] / [dict get $counts $time]}]]
+        }
+    }
+    return $result
+}
+
 # Block runs, each in a folder of its own under the run folder
 proc model::blocks {folder} {
     variable root
@@ -106,6 +229,12 @@ proc model::blocks {folder} {
     blocks::run [file join $benches tgate_ron.sp] $ron_run {ron_max_ohm}
     set ron [read_columns [file join $ron_run ron.txt] 2]
 
+    set track_run [file join $runs tgate_track]
+    set track_figures [blocks::run [file join $benches tgate_track.sp] $track_run {s_delay_ns}]
+    set track_rows [read_columns [file join $track_run track.txt] 9]
+    set c_top [expr {([dict get $weights ctop_p_ff] + [dict get $weights ctop_n_ff]) / 2 * 1e-15}]
+    set track [track_factors $track_rows $ron $c_top [environment SIGNOFF_RSRC]]
+
     set inject_run [file join $runs tgate_inject]
     blocks::run [file join $benches tgate_inject.sp] $inject_run {inject_slope_pct}
     set inject [read_columns [file join $inject_run inject_sides.txt] 4]
@@ -119,13 +248,26 @@ proc model::blocks {folder} {
         tclsh [file join $::scripts noise.tcl] << "" 2>@1]
     set noise_uv [dict_value [blocks::figures $noise_text] vin_uv "noise.tcl"]
 
+    set settle_run [file join $runs cdac_settle]
+    set settle_figures [blocks::run [file join $benches cdac_settle.sp] $settle_run {latch_delay_ns}]
+    set settling [read_settling [file join $settle_run settle.txt]]
+
+    set pole_run [file join $runs preamp_pole]
+    set pole_figures [blocks::run [file join $benches preamp_pole.sp] $pole_run {preamp_tau_ns}]
+
     set charge_run [file join $runs input_charge]
     blocks::run [file join $benches input_charge.sp] $charge_run {side_capacitance_ff}
     lassign [line_departure::read_rows [file join $charge_run charge.txt]] inputs charges
     set departures [line_departure::residuals $inputs $charges]
 
-    return [dict create weights $weights ron $ron inject $inject offset_mv $offset \
-        noise_uv $noise_uv charge_inputs $inputs charge_departures $departures]
+    return [dict create weights $weights ron $ron track $track inject $inject offset_mv $offset \
+        noise_uv $noise_uv charge_inputs $inputs charge_departures $departures \
+        settling $settling preamp_tau [expr {[dict get $pole_figures preamp_tau_ns] * 1e-9}] \
+        latch_delay [expr {[dict get $settle_figures latch_delay_ns] * 1e-9}]]
+}
+
+proc model::max0 {value} {
+    return [expr {max($value, 0.0)}]
 }
 
 proc model::dict_value {values name what} {
@@ -154,12 +296,22 @@ proc model::write_parameters {path figures} {
     puts $channel "ktc_scale 1"
     puts $channel "seed $seed"
     foreach name {w_pa w_pb w_na w_nb} {
-        for {set bit 0} {$bit <= 8} {incr bit} {
+        for {set bit 0} {$bit <= 9} {incr bit} {
             puts $channel "$name $bit [dict get $weights $name $bit]"
         }
     }
+    for {set bit 0} {$bit <= 9} {incr bit} {
+        lassign [dict get $figures settling $bit] tau delay
+        puts $channel "dac_tau $bit $tau"
+        puts $channel "dac_delay $bit $delay"
+    }
+    puts $channel "preamp_tau [dict get $figures preamp_tau]"
+    puts $channel "latch_delay [max0 [dict get $figures latch_delay]]"
     foreach row [dict get $figures ron] {
         puts $channel "ron [join $row]"
+    }
+    foreach row [dict get $figures track] {
+        puts $channel "track_ron [join $row]"
     }
     foreach row [lsort -real -index 0 [dict get $figures inject]] {
         puts $channel "inject_p [lindex $row 0] [lindex $row 1]"
@@ -174,14 +326,18 @@ proc model::write_parameters {path figures} {
 }
 
 # Compiles the model with its conversion bench and runs it with plusargs
-proc model::simulate {folder arguments} {
+proc model::simulate {folder arguments {log_name model.log}} {
     variable root
+    variable compiled
     set image [file join $folder convert_tb.vvp]
-    exec iverilog -g2012 -o $image \
-        [file join $root model convert_tb.sv] \
-        [file join $root model necsar_model.sv] \
-        [file join $root rtl sar_logic.sv] 2>@1
-    set log [file join $folder model.log]
+    if {![info exists compiled] || $compiled ne $image} {
+        exec iverilog -g2012 -o $image \
+            [file join $root model convert_tb.sv] \
+            [file join $root model necsar_model.sv] \
+            [file join $root rtl sar_logic.sv] 2>@1
+        set compiled $image
+    }
+    set log [file join $folder $log_name]
     if {[catch {exec vvp -n $image +parameters=[file join $folder parameters.txt] {*}$arguments >& $log} message]} {
         error "the model failed: $message, see $log"
     }
@@ -217,7 +373,7 @@ proc model::worst_difference {first second} {
     return $worst
 }
 
-proc model::sine {folder figures} {
+proc model::sine {folder figures {frame default}} {
     variable points
     variable cycles
     variable backoff_db
@@ -226,7 +382,11 @@ proc model::sine {folder figures} {
     set attenuation [expr {([dict get $weights attenuation_p] + [dict get $weights attenuation_n]) / 2.0}]
     set amplitude [expr {$vref_span * $attenuation * pow(10.0, -$backoff_db / 20.0)}]
     set codes [file join $folder codes.txt]
-    simulate $folder [list +points=$points +cycles=$cycles +amplitude=$amplitude +codes=$codes]
+    set arguments [list +points=$points +cycles=$cycles +amplitude=$amplitude +codes=$codes]
+    if {$frame eq "redundant"} {
+        lappend arguments +redundant
+    }
+    simulate $folder $arguments
     set result [spectrum::measure $codes $points $cycles]
     puts [format "attenuation = %.5f" $attenuation]
     puts [format "amplitude_v = %.5f" $amplitude]
@@ -234,6 +394,55 @@ proc model::sine {folder figures} {
         puts [format "%s = %.3f" $name [dict get $result $name]]
     }
     puts [format "hd2_below_hd3_db = %.3f" [expr {[dict get $result hd3_dbc] - [dict get $result hd2_dbc]}]]
+}
+
+proc model::sine_redundant {folder figures} {
+    sine $folder $figures redundant
+}
+
+# Levels of the fmax search in volts: each threshold's neighbours, each after a prelude
+proc model::fmax_levels {} {
+    variable fmax_thresholds
+    variable fmax_offsets
+    variable fmax_prelude
+    variable lsb_volts
+    set levels {}
+    foreach threshold $fmax_thresholds {
+        foreach offset $fmax_offsets {
+            set level [expr {($threshold + $offset) * $lsb_volts}]
+            lappend levels [expr {$level >= 0 ? -$fmax_prelude : $fmax_prelude}] $level
+        }
+    }
+    return $levels
+}
+
+proc model::fmax {folder figures} {
+    set fmax_clocks $fmax::frequencies_mhz
+    set levels [file join $folder fmax_levels.txt]
+    set channel [open $levels w]
+    puts $channel [join [fmax_levels] \n]
+    close $channel
+    foreach frame {default redundant} {
+        set codes_by_clock [dict create]
+        foreach clock $fmax_clocks {
+            set codes [file join $folder fmax_${frame}_$clock.txt]
+            set arguments [list +levels=$levels +codes=$codes +clock_hz=[expr {$clock * 1e6}]]
+            if {$frame eq "redundant"} {
+                lappend arguments +redundant
+            }
+            simulate $folder $arguments fmax_${frame}_$clock.log
+            dict set codes_by_clock $clock [read_codes $codes]
+        }
+        set reference [dict get $codes_by_clock [lindex $fmax_clocks 0]]
+        foreach clock [lrange $fmax_clocks 1 end] {
+            puts "# $frame frame at $clock MHz: worst [worst_difference $reference [dict get $codes_by_clock $clock]] LSB from 12 MHz"
+        }
+        set highest [lindex [fmax::highest $codes_by_clock] 0]
+        if {$highest == [lindex $fmax_clocks end]} {
+            puts "# the $frame frame passes the whole list, so its limit lies above $highest MHz"
+        }
+        puts "fmax_${frame}_mhz = $highest"
+    }
 }
 
 proc model::agree {folder figures} {
@@ -261,8 +470,8 @@ proc model::agree {folder figures} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set mode [lindex $argv 0]
-    if {$mode ni {sine agree} || [llength $argv] != 1} {
-        model::fail "usage: model.tcl sine|agree"
+    if {$mode ni {sine sine_redundant agree fmax} || [llength $argv] != 1} {
+        model::fail "usage: model.tcl sine|sine_redundant|agree|fmax"
     }
     if {[catch {
         set folder [file normalize [model::environment SIGNOFF_DIR]]
@@ -270,6 +479,13 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         model::write_parameters [file join $folder parameters.txt] $figures
         puts [format "offset_mv = %.4f" [dict get $figures offset_mv]]
         puts [format "noise_uv = %.2f" [dict get $figures noise_uv]]
+        puts [format "preamp_tau_ns = %.3f" [expr {[dict get $figures preamp_tau] * 1e9}]]
+        puts [format "latch_delay_ns = %.3f" [expr {[dict get $figures latch_delay] * 1e9}]]
+        foreach channel {c8 8 9 4} {
+            lassign [dict get $figures settling $channel] tau delay
+            puts [format "dac_tau_%s_ns = %.3f" $channel [expr {$tau * 1e9}]]
+            puts [format "dac_delay_%s_ns = %.3f" $channel [expr {$delay * 1e9}]]
+        }
         model::$mode $folder $figures
     } message]} {
         model::fail $message

@@ -37,11 +37,15 @@ test route-empty {an empty file fails} -body {
 } -returnCodes error -match glob -result {*not JSON*}
 
 # Timing figures of one corner
-set timing_names {setup_slack_ns hold_slack_ns slew_violations capacitance_violations}
+set timing_names {setup_slack_ns hold_slack_ns slew_violations capacitance_violations clock_to_port_ns}
 
 test timing-known {every figure with its sign, and nothing else} -body {
+    flow_report::figures [case flow_timing_clock_to_port.txt] $timing_names
+} -result {setup_slack_ns 1.6001 hold_slack_ns -0.0323 slew_violations 0 capacitance_violations 2 clock_to_port_ns 2.5169}
+
+test timing-no-delay {a report without the clock-to-port delay fails} -body {
     flow_report::figures [case flow_timing_corner.txt] $timing_names
-} -result {setup_slack_ns 1.6001 hold_slack_ns -0.0323 slew_violations 0 capacitance_violations 2}
+} -returnCodes error -result {no figure clock_to_port_ns}
 
 test timing-no-hold {a missing figure fails} -body {
     flow_report::figures [case flow_timing_no_hold.txt] $timing_names
@@ -67,6 +71,49 @@ test worst-last {the lower slack wins when it comes last} -body {
 test worst-none {no corner fails} -body {
     flow_report::worst_slack {}
 } -returnCodes error -result {no slack to compare}
+
+# Longer delay
+test delay-first {the longer delay wins when it comes first} -body {
+    flow_report::worst_delay {2.52 1.34}
+} -result 2.52
+
+test delay-last {the longer delay wins when it comes last} -body {
+    flow_report::worst_delay {0.75 2.34 0.81 2.52}
+} -result 2.52
+
+test delay-none {no corner fails} -body {
+    flow_report::worst_delay {}
+} -returnCodes error -result {no delay to compare}
+
+# Clock-to-port reader in openroad
+# Two registers drive ports a and b through buffers, with assigned delays and no wires,
+# so the latest arrival is the sum of the larger pair. Port a is read at the falling
+# edge, which must not move its arrival.
+proc clock_to_port_case {delays ports} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set ::env(NECSAR_DELAYS) $delays
+    set ::env(NECSAR_PORTS) $ports
+    set output [exec openroad -no_init -threads 1 -exit [file join $::root tests cases flow_clock_to_port.tcl] 2>@1]
+    set lines [regexp -all -inline -line {^(?:clock_to_port_ns = .*|error: .*)$} $output]
+    if {[llength $lines] != 1} {
+        error "expected one result line, got: $output"
+    }
+    return [lindex $lines 0]
+}
+
+test clock-to-port-first {the first port's path is the longer} -body {
+    clock_to_port_case {1.5 0.5 1.0 0.25} {a b}
+} -result {clock_to_port_ns = 2.0000}
+
+test clock-to-port-last {the last port's path is the longer} -body {
+    clock_to_port_case {1.5 0.5 3.0 0.25} {a b}
+} -result {clock_to_port_ns = 3.2500}
+
+test clock-to-port-untimed {a port without a timed path fails} -body {
+    clock_to_port_case {1.5 0.5 3.0 0.25} {a b c}
+} -result {error: output c has no timed path}
 
 # Bench summaries
 test bench-rtl {the failed count of 'P passed, F failed'} -body {

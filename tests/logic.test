@@ -61,7 +61,7 @@ test bench-run {every check of the testbench passes} -body {
     }
     regexp {^(\d+) passed, (\d+) failed$} [lindex $summary 0] -> passed failed
     list $passed $failed [regexp -line {^FAIL} $output]
-} -result {3588 0 0}
+} -result {5234 0 0}
 
 # d_cosim library
 test cosim-build {build_cosim.tcl writes the library} -body {
@@ -71,7 +71,9 @@ test cosim-build {build_cosim.tcl writes the library} -body {
 } -result 1
 
 # Port order deck
-# Frame 1 converts 665 from a set decision pattern, and frame 2 is a test frame forcing 767.
+# Frame 1 converts 665 from a set decision pattern, frame 2 is a test frame forcing 767 with
+# redundant asked for, and frame 3 is a redundant frame that converts 601, with C_8m down
+# and C_r up.
 test cosim-order {both vectors of the wrapper keep their bit order} -body {
     if {![file exists $library]} {
         error "missing $library"
@@ -91,17 +93,20 @@ test cosim-order {both vectors of the wrapper keep their bit order} -body {
     }
     set result [list $bits]
     foreach name {
-        code_frame1 code_frame2 dn_frame1 up_frame1 dn_test up_test dn_idle up_idle
+        code_frame1 code_frame2 code_frame3 dn_frame1 up_frame1 dn_test up_test dn_idle up_idle
+        dn_frame3_edge7 up_frame3_edge7 dn_frame3 up_frame3
         cmp_out_frame1_done cmp_out_edge13 cmp_out_edge22 cmp_out_frame2_done cmp_out_idle
     } {
         lappend result $name [expr {int([figure $values $name])}]
     }
     set result
-} -result {1010011001 code_frame1 665 code_frame2 665 dn_frame1 332 up_frame1 179\
-    dn_test 383 up_test 128 dn_idle 0 up_idle 0 cmp_out_frame1_done 0 cmp_out_edge13 1\
+} -result {1010011001 code_frame1 665 code_frame2 665 code_frame3 601 dn_frame1 844 up_frame1 179\
+    dn_test 895 up_test 128 dn_idle 0 up_idle 0 dn_frame3_edge7 304 up_frame3_edge7 704\
+    dn_frame3 316 up_frame3 707 cmp_out_frame1_done 0 cmp_out_edge13 1\
     cmp_out_edge22 0 cmp_out_frame2_done 1 cmp_out_idle 0}
 
-# Strobe timing in clock periods from edge 0 of frame 1. The bridges add a few ns.
+# Strobe timing in clock periods from edge 0 of frame 1, and of frame 3 for its own. The
+# bridges add a few ns.
 test cosim-timing {sample and done move on the right edges} -body {
     if {![file exists $deck_log]} {
         error "missing $deck_log"
@@ -113,10 +118,14 @@ test cosim-timing {sample and done move on the right edges} -body {
     foreach {name low high} {
         sample_rise_edges 0.0 0.1
         sample_fall_edges 2.0 2.1
+        sample_fall2_edges 14.0 14.1
+        sample_rise3_edges 0.0 0.1
+        sample_fall3_edges 1.0 1.1
         done_rise1_edges 12.0 12.1
         done_rise2_edges 24.0 24.1
+        done_rise3_edges 12.0 12.1
         done_width_cycles 0.99 1.01
-        done_cycles 1.99 2.02
+        done_cycles 2.99 3.02
     } {
         set value [figure $values $name]
         if {$value < $low || $value > $high} {

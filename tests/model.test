@@ -15,25 +15,37 @@ set image [file join $scratch convert_tb.vvp]
 exec iverilog -g2012 -o $image [file join $root model convert_tb.sv] \
     [file join $root model necsar_model.sv] [file join $root rtl sar_logic.sv] 2>@1
 
-# ideal weights, each half 2^k/1024 of the reference span
+# units of each channel's half: C_0 to C_7, C_8m and C_r
+set channel_units {1 2 4 8 16 32 64 128 240 16}
+
+# ideal weights, each half its units over 1024 of the reference span
 proc ideal_parameters {args} {
     set lines {}
     foreach name {w_pa w_pb w_na w_nb} {
-        for {set bit 0} {$bit <= 8} {incr bit} {
-            lappend lines "$name $bit [expr {(1 << $bit) / 1024.0}]"
+        for {set bit 0} {$bit <= 9} {incr bit} {
+            lappend lines "$name $bit [expr {[lindex $::channel_units $bit] / 1024.0}]"
         }
     }
     return [join [concat $lines $args] \n]
 }
 
-# codes of the model for differential DC levels, with a parameter file's text
-proc convert {levels parameters} {
+# codes of the model for differential DC levels, with a parameter file's text and plusargs
+proc convert {levels parameters args} {
     set parameter_path [makeFile $parameters parameters.txt]
     set level_path [makeFile [join $levels \n] levels.txt]
     set code_path [file join $::scratch codes.txt]
     file delete $code_path
-    exec vvp -n $::image +parameters=$parameter_path +levels=$level_path +codes=$code_path
+    exec vvp -n $::image +parameters=$parameter_path +levels=$level_path +codes=$code_path {*}$args
     return [model::read_codes $code_path]
+}
+
+# differential levels in LSB
+proc levels {values} {
+    set result {}
+    foreach value $values {
+        lappend result [expr {$value * $::lsb}]
+    }
+    return $result
 }
 
 # levels a quarter LSB above a transition, so that any shift of a quarter LSB shows
@@ -48,6 +60,28 @@ proc above {codes} {
 test ideal-codes {ideal weights put each level a quarter LSB into its code} {
     convert [above {1 64 300 511 512 513 900 1022}] [ideal_parameters]
 } {1 64 300 511 512 513 900 1022}
+
+test ideal-codes-redundant {the redundant frame gives the same codes} {
+    convert [above {1 64 300 511 512 513 607 608 900 1022}] [ideal_parameters] +redundant
+} {1 64 300 511 512 513 607 608 900 1022}
+
+test no-parameter-file {with no parameter file the model is the ideal converter} {
+    set level_path [makeFile [join [above {3 256 511 512 767 1020}] \n] levels.txt]
+    set code_path [file join $::scratch codes.txt]
+    file delete $code_path
+    exec vvp -n $::image +levels=$level_path +codes=$code_path +clock_hz=40e6
+    model::read_codes $code_path
+} {3 256 511 512 767 1020}
+
+# Decision 2 of the redundant frame corrects a wrong decision within 16 LSB of T1 = 240:
+# 224.5 and 255.5 keep their codes, 223.5 and 256.5 end one code off, at the window's edge.
+test wrong-decision-redundant {a wrong decision 2 is corrected inside the window only} {
+    convert [levels {224.5 255.5 223.5 256.5}] [ideal_parameters] +redundant +wrong_decision=2
+} {736 767 736 767}
+
+test wrong-decision-binary {a wrong decision 6 of the redundant frame is not corrected} {
+    convert [levels {95.5 96.5}] [ideal_parameters] +redundant +wrong_decision=6
+} {608 607}
 
 test no-wrap {inputs beyond the range give the end codes} {
     convert {-1.2 -0.81 0.81 1.2} [ideal_parameters]
@@ -87,6 +121,63 @@ test tracking-lag {a slow gate tracks a step to 1 - exp(-T / tau)} {
     lindex $codes 3
 } 633
 
+# Half the resistance with a factor of 2 over the whole table gives the same 10 kOhm.
+test track-factor {the start-of-tracking factor multiplies the on-resistance} {
+    set factors {}
+    foreach level {0.4 1.4} {
+        foreach time {0 100} {
+            lappend factors "track_ron $level $time 2"
+        }
+    }
+    set codes [convert {0 0 0 0.2} [ideal_parameters "c_top_p 5.7e-12" "c_top_n 5.7e-12" \
+        "rsrc 100" "ron 0.0 4950" "ron 1.8 4950" {*}$factors]]
+    lindex $codes 3
+} 633
+
+test track-factor-times-fall {a level whose times do not match the first level's stops the model} {
+    list [catch {convert {0} [ideal_parameters "track_ron 0.5 0 1" "track_ron 0.5 10 1" \
+        "track_ron 1.0 0 1" "track_ron 1.0 20 1"]} message] [string match "*other times*" $message]
+} {1 1}
+
+test track-factor-short-level {a level with fewer times than the first stops the model} {
+    list [catch {convert {0} [ideal_parameters "track_ron 0.5 0 1" "track_ron 0.5 10 1" \
+        "track_ron 1.0 0 1"]} message] [string match "*has 1 times, not 2*" $message]
+} {1 1}
+
+test track-factor-not-positive {a factor of zero stops the model} {
+    catch {convert {0} [ideal_parameters "track_ron 0.5 0 0"]}
+} 1
+
+# tgate_track rows of two cases on a single pole of (400 f + 100) * 7 pF, f = 1.5 on the
+# P side and 3 on the N side, so the factors come back per level
+proc track_rows {factor_p factor_n} {
+    set rows {}
+    foreach case {0 1} {
+        for {set j 0} {$j <= 60} {incr j} {
+            set time [expr {$j * 0.5e-9}]
+            set tau_p [expr {(400.0 * $factor_p + 100.0) * 7e-12}]
+            set tau_n [expr {(400.0 * $factor_n + 100.0) * 7e-12}]
+            set final_p [expr {$case == 0 ? 1.2 : 0.8}]
+            set final_n [expr {$case == 0 ? 0.6 : 1.0}]
+            set plate_p [expr {$final_p - 0.5 * exp(-$time / $tau_p)}]
+            set plate_n [expr {$final_n + 0.5 * exp(-$time / $tau_n)}]
+            lappend rows [list $time $final_p $final_p $final_p $plate_p $final_n $final_n $final_n $plate_n]
+        }
+    }
+    return $rows
+}
+
+test track-factors-known {a single pole gives back its factor at each level and time} {
+    set table [model::track_factors [track_rows 1.5 3.0] {{0.0 400} {1.8 400}} 7e-12 100]
+    list [llength $table] [lindex $table 0 0] [lindex $table 0 1] [format %.2f [lindex $table 0 2]] \
+        [lindex $table end 0] [lindex $table end 1] [format %.2f [lindex $table end 2]] \
+        [format %.2f [lindex $table 29 2]] [format %.2f [lindex $table 58 2]]
+} {116 0.600 1 3.00 1.200 29 1.50 1.50 3.00}
+
+test track-factors-short-case {a case cut short fails} {
+    catch {model::track_factors [lrange [track_rows 1.5 3.0] 0 80] {{0.0 400} {1.8 400}} 7e-12 100}
+} 1
+
 test unknown-parameter-fails {a parameter file with an unknown name stops the model} {
     list [catch {convert {0} [ideal_parameters "gain 2"]} message] \
         [string match *unknown* $message]
@@ -101,8 +192,8 @@ test table-must-rise {a table whose levels fall stops the model} {
 proc weights_text {} {
     set lines {"attenuation_p 0.98" "attenuation_n 0.97" "ctop_p_ff 5600" "ctop_n_ff 5610"}
     foreach name {w_pa w_pb w_na w_nb} {
-        for {set bit 0} {$bit <= 8} {incr bit} {
-            lappend lines "$name $bit [expr {(1 << $bit) / 1024.0}]"
+        for {set bit 0} {$bit <= 9} {incr bit} {
+            lappend lines "$name $bit [expr {[lindex $::channel_units $bit] / 1024.0}]"
         }
     }
     return [join $lines \n]
@@ -110,19 +201,115 @@ proc weights_text {} {
 
 test weights-read {the weights file gives each half and the attenuation of each side} {
     set weights [model::read_weights [makeFile [weights_text] weights.txt]]
-    list [dict get $weights w_pa 8] [dict get $weights w_nb 0] \
+    list [dict get $weights w_pa 8] [dict get $weights w_nb 9] [dict get $weights w_nb 0] \
         [dict get $weights attenuation_p] [dict get $weights attenuation_n]
-} {0.25 0.0009765625 0.98 0.97}
+} {0.234375 0.015625 0.0009765625 0.98 0.97}
+
+test weights-forty {all 40 halves are read, ten channels of four} {
+    set weights [model::read_weights [makeFile [weights_text] weights.txt]]
+    set count 0
+    foreach name {w_pa w_pb w_na w_nb} {
+        incr count [dict size [dict get $weights $name]]
+    }
+    set count
+} 40
 
 test weights-missing-bit {a weights file without one half fails} {
     set text [regsub {\nw_pb 8 \S+} [weights_text] {}]
     list [catch {model::read_weights [makeFile $text weights.txt]} message] $message
 } [list 1 "[file join $scratch weights.txt] holds no w_pb for bit 8"]
 
+test weights-missing-c-r {a weights file without C_r's half fails} {
+    set text [regsub {\nw_na 9 \S+} [weights_text] {}]
+    list [catch {model::read_weights [makeFile $text weights.txt]} message] $message
+} [list 1 "[file join $scratch weights.txt] holds no w_na for bit 9"]
+
+test weights-channel-ten {a weights line of a channel that does not exist fails} {
+    catch {model::read_weights [makeFile "[weights_text]\nw_pa 10 0.1" weights.txt]}
+} 1
+
 test weights-garbled {a weights file with a word for a number fails} {
     set text [string map {"w_na 3 0.0078125" "w_na 3 many"} [weights_text]]
     catch {model::read_weights [makeFile $text weights.txt]}
 } 1
+
+# settling rows of the cdac_settle bench
+test settling-read {each channel's tau and delay, channels 0 to 3 from channel 4} {
+    set settling [model::read_settling [file join $cases model_settle_known.txt]]
+    list [dict get $settling 8] [dict get $settling 9] [dict get $settling 2] [dict get $settling c8] \
+        [lindex [dict get $settling 7] 1]
+} {{6.2235e-10 4.1515e-10} {2.665e-10 4.985e-10} {2.68067e-10 4.83833e-10} {5.89917e-10 4.01083e-10} 0.0}
+
+test settling-missing-channel {a settling file without C_r's step fails} {
+    list [catch {model::read_settling [file join $cases model_settle_no_c_r.txt]} message] \
+        [string match "*holds no step of channel 9" $message]
+} {1 1}
+
+test settling-garbled {a settling file with a garbled number fails} {
+    list [catch {model::read_settling [file join $cases model_settle_garbled.txt]} message] \
+        [string match "*1.1l657E-09*not a number" $message]
+} {1 1}
+
+test settling-negative-tau {a tau that is not positive fails} {
+    set text [string map {"dac 5 1.0906E-09" "dac 5 -1.0906E-09"} \
+        [blocks::slurp [file join $cases model_settle_known.txt]]]
+    catch {model::read_settling [makeFile $text settle.txt]}
+} 1
+
+# Settling: C_8 (channels 8 and 9) of tau = 41.667 ns / ln 64 leaves 256/64 = 4 LSB of its
+# step at decision 2, so the threshold of 256 acts as 252. An input 2.75 LSB below it
+# then takes b2 = 1 and the code 768, one 4.75 LSB below is right. Half or twice the
+# residue moves one of the two.
+set tau_4lsb [expr {41.6667e-9 / log(64.0)}]
+
+test settle-residue {an unsettled MSB leaves a residue of 4 LSB at decision 2} {
+    convert [levels {251.25 253.25}] [ideal_parameters "dac_tau 8 $tau_4lsb" "dac_tau 9 $tau_4lsb"]
+} {763 768}
+
+test settle-preamp {the preamp's pole alone leaves the same residue} {
+    convert [levels {251.25 253.25}] [ideal_parameters "preamp_tau $tau_4lsb"]
+} {763 768}
+
+# In series, equal poles leave (1 + t/tau) e^(-t/tau), 20.6 LSB, and a preamp pole of half
+# the DAC's leaves (tau e^(-t/tau) - tau_p e^(-t/tau_p)) / (tau - tau_p), 7.9 LSB.
+test settle-series-equal {equal DAC and preamp poles in series} {
+    convert [levels {234.25 236.25}] [ideal_parameters "dac_tau 8 $tau_4lsb" "dac_tau 9 $tau_4lsb" \
+        "preamp_tau $tau_4lsb"]
+} {746 768}
+
+test settle-series {a preamp pole of half the DAC's in series} {
+    convert [levels {247.25 249.25}] [ideal_parameters "dac_tau 8 $tau_4lsb" "dac_tau 9 $tau_4lsb" \
+        "preamp_tau [expr {$tau_4lsb / 2}]"]
+} {759 768}
+
+# 8 ns of DAC delay and 2 ns of latch delay leave 35.67 ns, so 7.3 LSB.
+test settle-delays {the DAC's delay shortens the window and the latch's lengthens it} {
+    convert [levels {248.25 249.25}] [ideal_parameters "dac_tau 8 $tau_4lsb" "dac_tau 9 $tau_4lsb" \
+        "dac_delay 8 8e-9" "dac_delay 9 8e-9" "latch_delay 2e-9"]
+} {760 768}
+
+# At 24 MHz the same tau leaves 256/8 = 32 LSB.
+test settle-clock {a faster clock leaves a larger residue} {
+    set parameters [ideal_parameters "dac_tau 8 $tau_4lsb" "dac_tau 9 $tau_4lsb"]
+    list [convert [levels {230.25}] $parameters] [convert [levels {230.25}] $parameters +clock_hz=24e6]
+} {742 768}
+
+test settle-bad-channel {a settling line of a channel that does not exist stops the model} {
+    list [catch {convert {0} [ideal_parameters "dac_tau 10 1e-9"]} message] \
+        [string match "*bad settling line*" $message]
+} {1 1}
+
+test settle-no-value {a settling figure without its value stops the model} {
+    list [catch {convert {0} [ideal_parameters "preamp_tau"]} message] \
+        [string match "*no value after preamp_tau*" $message]
+} {1 1}
+
+# fmax search
+test fmax-levels {each level after a prelude at the other end, both sides of each threshold} {
+    set levels [model::fmax_levels]
+    list [llength $levels] [lindex $levels 0] [format %.6f [lindex $levels 1]] \
+        [lindex $levels 18] [format %.6f [expr {[lindex $levels 19] / $lsb}]]
+} {128 0.75 -0.002344 -0.75 255.000000}
 
 test worst-difference {the largest code difference, whichever list is higher} {
     list [model::worst_difference {10 20 30} {10 22 29}] \

@@ -10,11 +10,12 @@ module sar_logic_tb;
     logic       reset = 1'b0;
     logic       start = 1'b0;
     logic       test_en = 1'b0;
+    logic       redundant = 1'b0;
     logic [9:0] force_code = 10'd0;
     logic       cmp = 1'b0;
     logic       sample;
-    logic [8:0] dn;
-    logic [8:0] up;
+    logic [9:0] dn;
+    logic [9:0] up;
     logic [9:0] code;
     logic       done;
     logic       cmp_out;
@@ -24,6 +25,7 @@ module sar_logic_tb;
         .reset     (reset),
         .start     (start),
         .test_en   (test_en),
+        .redundant (redundant),
         .force_code(force_code),
         .cmp       (cmp),
         .sample    (sample),
@@ -56,12 +58,14 @@ module sar_logic_tb;
     real    held_lsb = 0.0;
     integer seed = 17;
 
-    function automatic real dac_threshold(input logic [8:0] down, input logic [8:0] upward);
-        real sum;
+    // Channel 8 is C_8m (240 units) and channel 9 is C_r (16 units).
+    function automatic real dac_threshold(input logic [9:0] down, input logic [9:0] upward);
+        real sum, weight;
         sum = 0.0;
-        for (int j = 0; j <= 8; j++) begin
-            if (down[j]) sum += 2.0 ** j;
-            if (upward[j]) sum -= 2.0 ** j;
+        for (int j = 0; j <= 9; j++) begin
+            weight = j == 9 ? 16.0 : j == 8 ? 240.0 : 2.0 ** j;
+            if (down[j]) sum += weight;
+            if (upward[j]) sum -= weight;
         end
         return sum;
     endfunction
@@ -92,6 +96,7 @@ module sar_logic_tb;
     integer edge_count = 0;
     logic   cmp_at_edge;
     logic   test_en_at_edge;
+    logic   redundant_at_edge;
 
     integer done_count = 0;
     integer done_edge[0:63];
@@ -102,6 +107,7 @@ module sar_logic_tb;
 
     logic   in_frame = 1'b0;
     logic   frame_test = 1'b0;
+    logic   frame_redundant = 1'b0;
     integer frame_edge = 0;
     logic   sample_before = 1'b0;
     logic   watching = 1'b0;
@@ -110,6 +116,7 @@ module sar_logic_tb;
         edge_count++;
         cmp_at_edge = cmp;
         test_en_at_edge = test_en;
+        redundant_at_edge = redundant;
     end
 
     always @(negedge clk) begin
@@ -143,19 +150,25 @@ module sar_logic_tb;
                 frame_count++;
                 in_frame = 1'b1;
                 frame_test = test_en_at_edge;
+                frame_redundant = redundant_at_edge && !test_en_at_edge;
                 frame_edge = 0;
             end
 
+            // A redundant frame samples for one cycle and takes its first trial at edge 2.
             if (in_frame) begin
-                check(sample === (frame_edge <= 1), "sample within a frame");
-                if (frame_edge <= 2) check(dn === 9'd0 && up === 9'd0, "DAC left its start before edge 3");
-                check((dn & up) === 9'd0, "dn and up raised together");
+                check(sample === (frame_edge == 0 || frame_edge == 1 && !frame_redundant), "sample within a frame");
+                if (frame_edge <= (frame_redundant ? 1 : 2))
+                    check(dn === 10'd0 && up === 10'd0, "DAC left its start before the first trial");
+                check((dn & up) === 10'd0, "dn and up raised together");
             end else begin
                 check(sample === 1'b0, "sample outside a frame");
             end
+            if (!(in_frame && frame_redundant)) check(dn[9] === dn[8] && up[9] === up[8], "C_r apart from C_8m");
         end
         if (watching) begin
-            check(!$isunknown({sample, dn, up, code, done, cmp_out}), "unknown output");
+            // Icarus can return a wrong $isunknown on a concatenation, so a reduction
+            // stands in for it.
+            check((^{sample, dn, up, code, done, cmp_out}) !== 1'bx, "unknown output");
             sample_before = sample;
         end
     end
@@ -170,7 +183,7 @@ module sar_logic_tb;
         #(PERIOD / 5);
         reset = 1'b1;
         #1;
-        check({sample, dn, up, code, done, cmp_out} === 31'd0, "outputs not cleared by reset");
+        check({sample, dn, up, code, done, cmp_out} === 33'd0, "outputs not cleared by reset");
         cycles(2);
         reset = 1'b0;
     endtask
@@ -181,14 +194,17 @@ module sar_logic_tb;
     endtask
 
     // Runs one frame from a one-cycle start and waits past its end.
-    task automatic single_frame(input real lsb, input logic test, input logic [9:0] forced);
+    task automatic single_frame(input real lsb, input logic test, input logic [9:0] forced,
+                                input logic redundant_frame = 1'b0);
         input_lsb = lsb;
         test_en = test;
+        redundant = redundant_frame;
         force_code = forced;
         start = 1'b1;
         cycles(1);
         start = 1'b0;
         test_en = 1'b0;
+        redundant = 1'b0;
         cycles(14);
     endtask
 
@@ -212,40 +228,57 @@ module sar_logic_tb;
         check(done_edge[0] - frame_edge0[0] == 12, "isolated done 12 edges after edge 0");
         check(done_code[0] == 612, $sformatf("isolated code %0d, expected 612", done_code[0]));
         check(code == 612, "code held after the frame");
-        check(dn === 9'd0 && up === 9'd0, "DAC back at start when idle");
+        check(dn === 10'd0 && up === 10'd0, "DAC back at start when idle");
         cycles(10);
         check(done_count == 1, "no second done while idle");
 
-        // Back-to-back frames
+        // Isolated redundant frame
         clear_log();
-        start = 1'b1;
-        for (int frame = 0; frame < 6; frame++) begin
-            input_lsb = targets[frame];
-            cycles(12);
-        end
-        start = 1'b0;
-        cycles(16);
-        check(frame_count == 6, $sformatf("back-to-back frames %0d, expected 6", frame_count));
-        check(done_count == 6, $sformatf("back-to-back dones %0d, expected 6", done_count));
-        for (int frame = 0; frame < 6 && frame < done_count; frame++) begin
-            expected = ideal_code(targets[frame]);
-            check(done_code[frame] == expected,
-                  $sformatf("frame %0d code %0d, expected %0d", frame, done_code[frame], expected));
-            check(done_edge[frame] - frame_edge0[0] == 12 * (frame + 1), $sformatf("frame %0d done edge", frame));
+        single_frame(-100.37, 1'b0, 10'd0, 1'b1);
+        check(frame_count == 1 && done_count == 1, "isolated redundant frame gives one done");
+        check(done_edge[0] - frame_edge0[0] == 12, "redundant done 12 edges after edge 0");
+        check(done_code[0] == 411, $sformatf("isolated redundant code %0d, expected 411", done_code[0]));
+        check(dn === 10'd0 && up === 10'd0, "DAC back at start after a redundant frame");
+
+        // Back-to-back frames, all default, all redundant, then the two kinds in turn with
+        // redundant changed in the middle of every frame
+        for (int kinds = 0; kinds < 3; kinds++) begin
+            clear_log();
+            start = 1'b1;
+            for (int frame = 0; frame < 6; frame++) begin
+                input_lsb = targets[frame];
+                redundant = kinds == 1 || kinds == 2 && frame[0];
+                cycles(6);
+                if (kinds == 2) redundant = !redundant;
+                cycles(6);
+            end
+            start = 1'b0;
+            redundant = 1'b0;
+            cycles(16);
+            check(frame_count == 6, $sformatf("back-to-back frames %0d, expected 6", frame_count));
+            check(done_count == 6, $sformatf("back-to-back dones %0d, expected 6", done_count));
+            for (int frame = 0; frame < 6 && frame < done_count; frame++) begin
+                expected = ideal_code(targets[frame]);
+                check(done_code[frame] == expected,
+                      $sformatf("kinds %0d frame %0d code %0d, expected %0d", kinds, frame, done_code[frame], expected));
+                check(done_edge[frame] - frame_edge0[0] == 12 * (frame + 1), $sformatf("frame %0d done edge", frame));
+            end
         end
 
-        // Reset within a frame
+        // Reset within a frame, a redundant one from edge 7 on
         for (int edge_number = 1; edge_number <= 11; edge_number++) begin
             single_frame(-3.6, 1'b0, 10'd0);
             check(code == 508, "code before the aborted frame");
             clear_log();
             input_lsb = 250.2;
-            test_en = edge_number[0];
+            test_en = edge_number[0] && edge_number < 7;
+            redundant = edge_number >= 7;
             force_code = 10'd767;
             start = 1'b1;
             cycles(1);
             start = 1'b0;
             test_en = 1'b0;
+            redundant = 1'b0;
             repeat (edge_number) @(posedge clk);
             apply_reset();
             cycles(16);
@@ -257,8 +290,11 @@ module sar_logic_tb;
         // Test mode toggled every frame
         // Forced frames alternate with normal ones, so every cmp_out and code is that
         // frame's own. Each forced input sits 0.3 LSB off the transition it forces.
+        // redundant is asked for in every frame, and the forced ones must still run the
+        // default frame.
         clear_log();
         start = 1'b1;
+        redundant = 1'b1;
         for (int frame = 0; frame < 8; frame++) begin
             test_en = frame[0];
             force_code = 10'd257 + 10'd255 * (frame / 2 % 3);
@@ -267,6 +303,7 @@ module sar_logic_tb;
         end
         start = 1'b0;
         test_en = 1'b0;
+        redundant = 1'b0;
         cycles(16);
         check(done_count == 8, $sformatf("toggled frames gave %0d dones, expected 8", done_count));
         last_normal = -1;
@@ -281,11 +318,11 @@ module sar_logic_tb;
             end
         end
 
-        // Forced DAC states
-        forced_frames(10'd257, 9'h080, 9'h17f);
-        forced_frames(10'd512, 9'h000, 9'h000);
-        forced_frames(10'd767, 9'h17f, 9'h080);
-        forced_frames(10'd0,   9'h000, 9'h000);
+        // Forced DAC states, C_r with C_8m
+        forced_frames(10'd257, 10'h080, 10'h37f);
+        forced_frames(10'd512, 10'h000, 10'h000);
+        forced_frames(10'd767, 10'h37f, 10'h080);
+        forced_frames(10'd0,   10'h000, 10'h000);
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(0);
@@ -294,18 +331,20 @@ module sar_logic_tb;
 
     // Runs a forced frame on each side of K's transition and a normal frame at the same
     // input, and checks the DAC state after every edge of the forced frames.
-    task automatic forced_frames(input logic [9:0] forced, input logic [8:0] down, input logic [8:0] upward);
+    task automatic forced_frames(input logic [9:0] forced, input logic [9:0] down, input logic [9:0] upward);
         real offset;
         for (int side = 0; side < 2; side++) begin
             offset = side ? 0.3 : -0.3;
             clear_log();
             input_lsb = $itor(forced) - 512.0 + offset;
             test_en = 1'b1;
+            redundant = side[0];
             force_code = forced;
             start = 1'b1;
             cycles(1);
             start = 1'b0;
             test_en = 1'b0;
+            redundant = 1'b0;
             force_code = 10'd0;
             cycles(2);
             for (int edge_number = 3; edge_number <= 11; edge_number++) begin

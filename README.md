@@ -1,6 +1,6 @@
 # necsar
 
-necsar is a 10-bit, 1 MS/s fully differential SAR ADC on SKY130 for the I or Q baseband of a low-IF receiver. A differential input of up to 1.6 Vpp around 0.9 V is sampled on the top plates of two binary capacitor arrays, and ten comparisons against those arrays give the code. Each conversion takes 12 cycles of the 12 MHz clock, two to sample and ten bit trials. A DAC-force test mode lets a production tester find code transitions without histograms.
+necsar is a 10-bit, 1 MS/s fully differential SAR ADC on SKY130 for the I or Q baseband of a low-IF receiver. A differential input of up to 1.6 Vpp around 0.9 V is sampled on the top plates of two binary capacitor arrays, and ten comparisons against those arrays give the code. Each conversion takes 12 cycles of the 12 MHz clock, two to sample and ten bit trials. A second frame of the same 12 cycles, chosen per conversion by the redundant pin, samples for one cycle and takes eleven trials with a repeated 16 LSB step, so that an early decision taken on a step that has not settled is corrected later. A DAC-force test mode lets a production tester find code transitions without histograms.
 
 The path stays symmetric from the sampling switches to the latch, so the transfer is odd and the even harmonics cancel. Every bit trial moves the two top plates by equal and opposite steps, which keeps the comparator's input common mode at the sampled 0.9 V for the whole conversion.
 
@@ -20,10 +20,14 @@ The comparator core is drawn in Magic and every bench that holds it simulates it
 |---|---|---|---|---|---|---|
 | SNDR, -1 dBFS near 100 kHz at 1 MS/s (dB) | 60.69 | 60.53 | 60.45 | ≥ 56 | model | CI, model_sine |
 | SFDR with mismatch, worst of five seeds at tt (dBc) | | 72.9 | | ≥ 66 (stretch) | model | CI, model_sine |
-| HD2 below HD3 with mismatch, worst of five seeds at tt (dB) | | 14.1 (missed) | | ≥ 15 (stretch) | model | CI, model_sine |
+| HD2 below HD3 with mismatch, worst of five seeds at tt (dB) | | 14.1 (missed, listed in signoff/pending) | | ≥ 15 (stretch) | model | CI, model_sine |
 | Model codes against transistor codes, eight inputs (LSB) | 0 | 0 | 1 | ≤ 1 | model, extracted comparator | CI, model_agree |
 | Worst code distance from the least-squares line, eight inputs over ±0.7 V (LSB) | 0.40 | 0.46 | 0.45 | ≤ 3 | extracted comparator | CI, convert8 |
 | Fitted gain (codes per 1.5625 mV) | 1.018 | 1.022 | 1.027 | 0.995 to 1.035 | extracted comparator | CI, convert8 |
+| Redundant frame: worst code distance from the least-squares line, eight inputs (LSB) | 0.39 | 0.46 | 0.45 | ≤ 3 (own row) | extracted comparator | CI, convert8_redundant |
+| Redundant frame: fitted gain (codes per 1.5625 mV) | 1.018 | 1.022 | 1.027 | 0.995 to 1.035 (own row) | extracted comparator | CI, convert8_redundant |
+| Highest clock, default frame (MHz) | 40.0 | 40.0 | | | extracted comparator, routed logic | `make fmax` |
+| Highest clock, redundant frame (MHz) | 27.7 | 40.0 | | | extracted comparator, routed logic | `make fmax` |
 | Current from vdd, vrefp and vrefn while converting (µA) | | 58.8 | | ≤ 200 at tt | extracted comparator | CI, convert8 |
 | Forced flip against normal transition, worst of K = 8, 512, 1016 (LSB) | 0 | 0 | 0 | ≤ 1 | extracted comparator | CI, testmode |
 | Preamp input-referred noise, .noise estimate (µV rms) | 110.6 | 134.5 | 156.1 | ≤ 300 | extracted | CI, noise (both configurations) |
@@ -56,6 +60,7 @@ Longer runs are make targets whose results are recorded in doc/runs.md.
 | `make crossings` | the shortest bench of each block and convert8 at five crossings of the supply, temperature and process ranges (records/crossings.toml) |
 | `make mismatch` | the comparator offset at ss_cold and ff_hot, the latch alone and convert8 with five seeds (records/mismatch.toml) |
 | `make fullscale` | conversions at ±0.78 V and ±0.80 V at ff_hot |
+| `make fmax` | both frames at clocks from 12 MHz to 80 MHz at tt and ss_cold on the transistors (records/fmax.toml) |
 | `make sine-transistors CORNER=ss_cold` | 64 back-to-back conversions of a coherent sine on the transistors, with SNDR, SFDR, HD2 and HD3, and the model on the same inputs |
 | `make bench BENCH=model_sine CORNER=tt` | the model's block runs and its 16384-point sine at one corner |
 | `make flow` | the SAR logic through the stock OpenROAD flow (flow/), timed at four library corners and simulated as routed |
@@ -75,7 +80,7 @@ The project needs these tools on the PATH: ngspice 45 with d_cosim and vlnggen, 
 | reset | in | active high, asserts asynchronously, released on a clock edge |
 | start | in | a frame starts at the first rising edge with start high; frames follow back to back while it stays high |
 | test_en, force_code[9:0] | in | DAC-force test mode, latched at edge 0 of a frame |
-| code[9:0], done | out | code of the last normal frame, with a one-cycle strobe at each frame's edge 12 |
+| code[9:0], done | out | code of the last normal frame of either kind, with a one-cycle strobe at each frame's edge 12 |
 | cmp_out | out | registered comparator decision in a test frame, 0 otherwise |
 
 ## Files

@@ -10,7 +10,9 @@ Every figure below names the run that printed it and says whether it comes from 
 
 **Normal conversion.** A frame starts at the first rising clock edge with start high (edge 0). The gates track the input for two cycles and open at edge 2, the comparator decides the MSB after the following falling edge, and each of the next nine rising edges registers a decision and switches the next smaller capacitor pair. Edge 12 registers the LSB, loads code and strobes done for one cycle. With start held high, edge 12 is also edge 0 of the next frame, so conversions follow every 12 cycles (1 MS/s at 12 MHz). Inputs beyond the full scale give 0 or 1023, never a wrapped code. Reset aborts a frame without a strobe.
 
-**Test mode (DAC force).** test_en and force_code are latched at edge 0. A test frame samples as a normal one, and from edge 3 the array holds the state in which a normal conversion decides the transition into code K = force_code. cmp_out carries the comparator's registered decision and is read when done strobes at edge 12: it is 1 when the input lies above K's transition. code keeps the value of the last normal frame. For K = 0 the array stays at its start, as for K = 512, because code 0 has no transition below it.
+**Redundant conversion.** With the redundant pin high at edge 0, the frame samples for one cycle and takes eleven comparisons instead of ten. C_8 is built as C_8m (240 units) and C_r (16 units) on each half, and the redundant frame steps the threshold by 240, 128, 64, 32, 16, 16, 8, 4, 2 and 1 LSB, with C_r as the second 16 LSB step. The code is 512 + T10 + (b11 − 1)/2, where T10 is the threshold after the tenth step and b11 = ±1 the last decision, so the code range is 0 to 1023 with no clamp. The sum of the steps after each of the first five exceeds that step, so a wrong early decision is corrected as long as the input lies within 32 LSB (decision 1) or 16 LSB (decisions 2 to 5) of the threshold at which it was taken. A step that has not settled, a reference still recovering from the MSB's charge, or a late decision on a large residue is therefore forgiven in the first five trials. Decisions 6 to 11 are binary and have no such tolerance. The default frame switches C_8m and C_r together as C_8, so its conversion is the one of the specification. Frames of either kind follow each other back to back in any order, and a change of the redundant pin in mid-frame acts at the next edge 0.
+
+**Test mode (DAC force).** test_en and force_code are latched at edge 0. A test frame always runs the default frame, whatever the redundant pin says, so the procedure below is the same in either mode. It samples as a normal one, and from edge 3 the array holds the state in which a normal conversion decides the transition into code K = force_code. cmp_out carries the comparator's registered decision and is read when done strobes at edge 12: it is 1 when the input lies above K's transition. code keeps the value of the last normal frame. For K = 0 the array stays at its start, as for K = 512, because code 0 has no transition below it.
 
 ## Pins
 
@@ -24,6 +26,7 @@ Every figure below names the run that printed it and says whether it comes from 
 | reset | in | active high, asserts asynchronously, released on a clock edge |
 | start | in | a frame starts at the first rising edge with start high |
 | test_en | in | test mode for the frame, latched at edge 0 |
+| redundant | in | redundant frame for the frame, latched at edge 0, ignored in a test frame |
 | force_code[9:0] | in | code whose transition a test frame decides, latched at edge 0 |
 | code[9:0] | out | result of the last normal frame |
 | done | out | one-cycle strobe at edge 12 of every frame that ran to its end |
@@ -39,7 +42,29 @@ Every figure below names the run that printed it and says whether it comes from 
 | 3 to 11 | open | switches C(11−n) by d(12−n) | decides d(11−n) | registers d(12−n) |
 | 12 | close if start is high (edge 0 of the next frame) | back to start | | registers d0, loads code, done high for one cycle |
 
+In the redundant frame the gates open one cycle earlier and the decisions are numbered b1 to b11.
+
+| Rising edge | Sampling gates | Array | Comparator (after the following falling edge) | Logic |
+|---|---|---|---|---|
+| 0 | close | all halves to their start | ignored | latches test_en, redundant and force_code |
+| 1 | open | start | decides b1 on the held sample | |
+| 2 to 11 | open | steps s(n−1) in the direction of b(n−1) | decides b(n) | registers b(n−1) and adds its step |
+| 12 | close if start is high | back to start | | registers b11, loads code, done high for one cycle |
+
+The steps s1 to s10 are 240 (C_8m), 128, 64, 32, 16 (C_4), 16 (C_r), 8, 4, 2 and 1 LSB. Both frames load code at edge 12 from the accumulated steps and the last decision, and the latency from the end of sampling to code is eleven cycles in the redundant frame.
+
 The sample is taken when the gates open at edge 2, and its code appears at edge 12, ten cycles (833 ns) later. code and done change together just after edge 12, and code holds until edge 12 of the next normal frame. The flow's constraints give the pins of the logic half a cycle to be read, so a receiver takes code and done at the falling edge after edge 12. start, test_en and force_code must be steady from half a cycle before edge 0 until after it.
+
+## Highest clock
+
+Both frames are specified at 12 MHz (1 MS/s). `make fmax` found how far each goes, on the schematic with the extracted comparator, with the routed logic's delay from the clock to the DAC controls (2.42 ns at the slow library corner) added to each half-cycle and the routed logic timed at the resulting period (doc/runs.md).
+
+| Frame | tt (MHz) | ss_cold (MHz) | Limited by |
+|---|---|---|---|
+| default | 40.0 | 40.0 | the logic: code and done read at the falling edge after edge 12, with 10 ns of the half-cycle for the pin buffers and the receiver |
+| redundant | 40.0 | 27.7 | at tt the logic as above, at ss_cold tracking in its one sample cycle |
+
+On the transistors alone the default frame keeps every code within one LSB of its 12 MHz code up to 80 MHz at tt and 72 MHz at ss_cold, and the redundant frame up to 56 MHz and 32 MHz. The redundant frame is not the faster one, because it samples for one cycle, and its value is its tolerance of early settling, reference and decision errors.
 
 ## Operating conditions
 
@@ -69,6 +94,10 @@ Min and max are over the three corners and typ is tt, except for the two stretch
 | Worst code distance from the least-squares line, eight inputs over ±0.7 V (LSB) | 0.40 | 0.46 | 0.46 | ≤ 3 | extracted comparator | CI, convert8 |
 | Gain (codes per 1.5625 mV) | 1.018 | 1.022 | 1.027 | 0.995 to 1.035 | extracted comparator | CI, convert8 |
 | Current from vdd, vrefp and vrefn, logic excluded (µA) | | 58.8 | | ≤ 200 at tt | extracted comparator | CI, convert8 |
+| Redundant frame: worst code distance from the least-squares line, eight inputs (LSB) | 0.39 | 0.46 | 0.46 | ≤ 3 (own row) | extracted comparator | CI, convert8_redundant |
+| Redundant frame: gain (codes per 1.5625 mV) | 1.018 | 1.022 | 1.027 | 0.995 to 1.035 (own row) | extracted comparator | CI, convert8_redundant |
+| Highest clock, default frame, tt and ss_cold (MHz) | 40.0 | 40.0 | | | extracted comparator and routed logic | `make fmax` |
+| Highest clock, redundant frame, ss_cold and tt (MHz) | 27.7 | 40.0 | | | extracted comparator and routed logic | `make fmax` |
 | Forced flip against normal transition, K = 8, 512, 1016 (LSB) | 0 | 0 | 0 | ≤ 1 | extracted comparator | CI, testmode |
 | Bracket ends that miss the transition or the flip, three codes | 0 | 0 | 0 | 0 | extracted comparator | CI, testmode |
 | Preamp input-referred noise, .noise estimate (µV rms) | 110.6 | 134.5 | 156.1 | ≤ 300 | extracted | CI, noise |
@@ -83,7 +112,7 @@ Min and max are over the three corners and typ is tt, except for the two stretch
 | Outputs unknown after reset | | 0 | | 0 | RTL, Icarus | CI, reset_test |
 | Routed logic: violations, setup and hold slack (ns) | | 0, 1.65, 0.27 | | 0, ≥ 0, ≥ 0 | routed layout | CI, flow |
 
-The SNDR is the model's, with the comparator's noise taken from the .noise estimate (ngspice has no periodic noise analysis) and the array's kT/C noise from its measured capacitance. The model takes every figure from block runs that its bench makes at the same corner: the half weights, attenuation and plate capacitance from the array with its switches, open gates and comparator load driven differentially (benches/cdac_weights.sp), the on-resistance over 33 levels, the injection at nine levels, the comparator offset by bisection, the noise, and the comparator's input charge. Its codes agree with the transistors within one code on convert8's eight inputs at every corner. The HD3 of the model is set mostly by the comparator's input charge at tt (-76.8 dBc) and lies near -86 dBc at ss_cold and ff_hot. The HD2 comes from mismatch between the two sides, mostly the two gates' injection, and lies between -92.7 and -101.1 dBc at tt over the five seeds. One seed puts it 14.1 dB below HD3, short of the stretch row's 15 dB, and at ss_cold and ff_hot, where HD3 is smaller, the nominal devices already give only 7.6 and 13.5 dB (doc/runs.md). The stretch row is judged at tt and gates nothing.
+The SNDR is the model's, with the comparator's noise taken from the .noise estimate (ngspice has no periodic noise analysis) and the array's kT/C noise from its measured capacitance. The model takes every figure from block runs that its bench makes at the same corner: the half weights, attenuation and plate capacitance from the array with its switches, open gates and comparator load driven differentially (benches/cdac_weights.sp), the on-resistance over 33 levels, the injection at nine levels, the comparator offset by bisection, the noise, and the comparator's input charge. Its codes agree with the transistors within one code on convert8's eight inputs at every corner. The HD3 of the model is set mostly by the comparator's input charge at tt (-76.8 dBc) and lies near -86 dBc at ss_cold and ff_hot. The HD2 lies between -92.7 and -101.1 dBc at tt over the five seeds. It comes from the comparator's offset, which shifts every threshold alike and gives the quantisation error of the sine an even part, and not from the two gates' injection, whose difference between the sides is a few µV (doc/notes/hd2-below-hd3.md). One seed puts it 14.1 dB below HD3, short of the stretch row's 15 dB, and at ss_cold and ff_hot, where HD3 is smaller, the nominal devices already give only 7.6 and 13.5 dB (doc/runs.md). The stretch row is judged at tt and gates nothing.
 
 The routed logic is timed at four library corners of sky130_fd_sc_hd (ss at 1.6 V at -40 °C and 100 °C, ff at 1.95 V at -40 °C and 100 °C) with a 5 % derate, and the worst figures are given.
 

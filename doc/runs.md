@@ -104,17 +104,64 @@ The same eight inputs with mismatch, `signoff sim records/mismatch.toml convert8
 
 Eight codes over ±0.7 V cannot show the array's mismatch below the quantisation of the codes themselves. The 1.5 µm unit's mismatch (about 0.27 % a unit) puts the largest ratio error near 0.1 LSB, so the figures are set by rounding.
 
+## Redundant frame
+
+C_8 is split into C_8m (240 units) and C_r (16 units) on each half, and both frames run on the same array. `signoff sim signoff/necsar.toml convert8 convert8_redundant --corner C` converts convert8's eight inputs in each frame, on the schematic with the extracted comparator.
+
+| Corner | Frame | Codes from -0.7 V to +0.7 V | inl_lsb | gain_lsb | supply_ua |
+|---|---|---|---|---|---|
+| ss_cold | default | 55 186 316 446 576 707 837 967 | 0.405 | 1.0177 | 59.2 |
+| ss_cold | redundant | 55 185 316 446 576 707 837 967 | 0.393 | 1.0181 | 59.3 |
+| tt | default | 53 184 315 446 577 707 838 969 | 0.464 | 1.0220 | 58.8 |
+| tt | redundant | 53 184 315 446 577 707 838 969 | 0.464 | 1.0220 | 58.9 |
+| ff_hot | default | 51 183 314 446 577 708 840 971 | 0.452 | 1.0266 | 60.2 |
+| ff_hot | redundant | 51 183 314 446 577 708 840 971 | 0.452 | 1.0266 | 60.3 |
+
+The default frame's codes at tt are the same as before the split (53 184 315 446 577 707 838 969), and its figures at ss_cold and ff_hot moved by at most one code. The redundant frame samples for one cycle instead of two and gives the same codes at 12 MHz, one code apart at -0.5 V at ss_cold. The convert8 run at tt took 128 CPU seconds on this machine.
+
+## Highest clock
+
+`make fmax` (scripts/fmax.tcl) converts eight inputs in each frame at fifteen clocks from 12 MHz to 80 MHz, at tt and ss_cold, on the schematic with the extracted comparator (`signoff sim records/fmax.toml fmax_default fmax_redundant --corner tt,ss_cold --samples 0 --at fclk=...`). The inputs lie 0.4 LSB beyond the thresholds where a late step shows first: ±256 LSB (decision 2, right after the C_8 step), 32 LSB (the redundant frame's decision 6, right after C_4's 16 LSB step) and 48 LSB (decision 7, right after C_r), each after a frame at the other end of the range (±0.7 V), so the gate tracks a change of about 1.1 V first. A frame's highest clock on the transistors is the last clock, in order, up to which every code stays within one LSB of its code at 12 MHz.
+
+| Frame, corner | Codes at 12 MHz | Highest clock (MHz) | First miss | Codes at the first miss |
+|---|---|---|---|---|
+| default, tt | 53 768 969 255 53 544 969 560 | 80 (whole list) | none | |
+| default, ss_cold | 55 767 967 256 55 544 967 559 | 72 | 80 MHz | 56 768 967 255 55 542 966 561 |
+| redundant, tt | 53 768 969 255 53 544 969 560 | 56 | 64 MHz | 55 767 969 256 54 544 968 560 |
+| redundant, ss_cold | 55 767 967 256 55 543 967 559 | 32 | 36 MHz | 56 765 967 257 55 543 967 560 |
+
+The redundant frame is limited by tracking in its one sample cycle. As the clock rises, each code moves toward the input of the frame before: at ss_cold the code at +392 mV after -0.7 V falls 767, 766, 766, 765, 764, 762, 759, 755, 751 from 24 MHz to 56 MHz, and the one at -392 mV after +0.7 V rises from 256 to 272. The first frame after reset moves the same way, from the plates' state before it. The default frame tracks for two cycles and misses only at 80 MHz at ss_cold, at the input right after C_5's step (543 to 542 and 559 to 561 after C_4's), which is the DAC and preamp settling. At tt it keeps every code within one LSB up to 80 MHz. The transistor runs took about 26 minutes of wall time on five cores while other simulations shared the machine.
+
+The logic in these runs is the d_cosim model, which takes no time, so the routed logic's delay from the clock to the DAC and sampling controls (2.42 ns at slow_cold in the flow at 83.333 ns) is added to each half-cycle. The flow then times the routed logic at that period and at a fixed list of periods (`tclsh scripts/flow.tcl --period NS --work DIR`, slow and fast library corners with the 5 % derate). The stated clock is the shortest period of that list at or above the transistors' period with the delay at which the flow meets setup and hold at every library corner with no routing violation.
+
+| Period (ns) | 22.7 | 23 | 24 | 25 | 26 | 28 | 32 | 36.1 | 40 |
+|---|---|---|---|---|---|---|---|---|---|
+| Setup slack (ns) | -0.860 | -0.721 | -0.228 | 0.100 | 0.511 | 1.534 | 1.520 | 1.594 | 1.591 |
+| Hold slack (ns) | 0.223 | 0.230 | 0.241 | 0.228 | 0.228 | 0.230 | 0.234 | 0.231 | 0.233 |
+| Clock to port, slow_cold (ns) | 2.495 | 2.469 | 2.482 | 2.477 | 2.458 | 2.467 | 2.480 | 2.406 | 2.409 |
+
+Below 25 ns the worst path is code and done to the pins, which the constraints have read at the falling edge after edge 12 with 10 ns left to the pin buffers and the receiver. The comparator's decision into the accumulator is no longer the worst path, since the logic forms the sum with the trial's step ahead of the decision and the decision only selects it.
+
+| Frame, corner | Transistors (MHz) | With the logic's delay (ns) | Stated clock (MHz) | Limited by |
+|---|---|---|---|---|
+| default, tt | 80 or more | 17.4 | 40.0 | logic (pins) |
+| default, ss_cold | 72 | 18.8 | 40.0 | logic (pins) |
+| redundant, tt | 56 | 22.7 | 40.0 | logic (pins) |
+| redundant, ss_cold | 32 | 36.1 | 27.7 | tracking in one cycle |
+
+The redundant frame is therefore slower than the default frame at ss_cold. Its value is the tolerance of its first five decisions, not speed. Starting the gate's tracking at the falling edge after the last decision, where b11 is held and no step follows, would give it half a cycle more; that was not built.
+
 ## Test mode
 
 testmode runs 41 frames in one transient with stop, alter and resume, `signoff sim signoff/necsar.toml testmode --corner C`. Two conversions at -0.6 V and +0.6 V measure the gain first (gain_lsb). For each forced code K one conversion where that gain puts the transition sets a 4 LSB bracket, two conversions check its ends, four more bisect the normal transition to 1/4 LSB, and six forced frames do the same for the flip of cmp_out. The codes are 8, 512 and 1016, within 10 codes of each end and the middle (review case R12), and force_code and test_en swing between 0 and the corner's vdd (R10).
 
 | K | Bracket at tt (mV) | Normal transition at tt (mV) | Forced flip at tt (mV) |
 |---|---|---|---|
-| 8 | -773.50 to -767.39 | -771.02 | -771.02 |
-| 512 | -3.06 to 3.06 | 0.19 | 0.19 |
+| 8 | -773.50 to -767.39 | -769.87 | -769.87 |
+| 512 | -3.06 to 3.06 | 0.57 | 0.57 |
 | 1016 | 767.39 to 773.50 | 771.02 | 771.02 |
 
-At tt the measured gain is 1.0221 codes per LSB, every flip lies on its transition (error_lsb = 0), and no bracket end missed a transition (bracket_misses = 0). The ideal points of K = 8 and 1016 lie at ±787.5 mV, 16.5 mV (10.6 LSB) outside the real transitions, and a conversion there saturates, which is why the old bracket from the ideal point measured nothing at the ends. The tt run took 39 minutes of wall time for 44.6 µs of transient, on the schematic with wire loads, while about eight other simulations shared the machine.
+These are the figures with C_8 split into C_8m and C_r (486 CPU seconds at tt). Before the split the transitions lay at -771.02, 0.19 and 771.02 mV, with the flips on them as now. At tt the measured gain is 1.0221 codes per LSB, every flip lies on its transition (error_lsb = 0), and no bracket end missed a transition (bracket_misses = 0). The ideal points of K = 8 and 1016 lie at ±787.5 mV, 16.5 mV (10.6 LSB) outside the real transitions, and a conversion there saturates, which is why the old bracket from the ideal point measured nothing at the ends. The tt run took 39 minutes of wall time for 44.6 µs of transient, on the schematic with wire loads, while about eight other simulations shared the machine.
 
 The first codes, 257, 512 and 767 with the bracket from the ideal point, gave transitions within 0.25 LSB of their flips at every corner (850, 953 and 876 CPU seconds at ss_cold, tt and ff_hot for 39 frames).
 
@@ -221,7 +268,7 @@ The run was made first on the schematic with the first gate, then again (`make f
 
 ## Behavioural model
 
-model_sine and model_agree are command benches (scripts/model.tcl). Each run first simulates its blocks at its own corner and seed through signoff's header and netlist, each in a folder of its own (blocks/): benches/cdac_weights.sp for the 36 half weights, the attenuation and the plate capacitance, tgate_ron for the on-resistance at 33 levels, tgate_inject for each side's injection at nine levels, offset for the comparator offset by bisection, noise for the .noise estimate, and input_charge for the comparator's charge departure. It writes parameters.txt from them and runs model/necsar_model.sv in Icarus. The comparator in every block run is the extracted core. The figures below are `signoff sim` runs with nominal devices, from a scratch configuration that includes signoff/necsar.toml and the same bench entries.
+model_sine and model_agree are command benches (scripts/model.tcl). Each run first simulates its blocks at its own corner and seed through signoff's header and netlist, each in a folder of its own (blocks/): benches/cdac_weights.sp for the 40 half weights (ten channels a half since C_8 was split into C_8m and C_r; 36 before), the attenuation and the plate capacitance, tgate_ron for the on-resistance at 33 levels, tgate_inject for each side's injection at nine levels, offset for the comparator offset by bisection, noise for the .noise estimate, input_charge for the comparator's charge departure, and, since the redundant frame, cdac_settle for each channel's settling, preamp_pole for the preamp's own pole and tgate_track for the gate's tracking in its first 30 ns (doc/notes/model-redundant.md). It writes parameters.txt from them and runs model/necsar_model.sv in Icarus. The comparator in every block run is the extracted core. The figures below are `signoff sim` runs with nominal devices, from a scratch configuration that includes signoff/necsar.toml and the same bench entries. They were made before the redundant frame. With the settling and the tracking start added, model_sine at tt reads 60.57 dB of SNDR and 77.2 dBc of SFDR, model_agree at tt still gives agree_lsb 0 with the transistors' codes 53 184 315 446 577 707 838 969, and a model_sine run takes about 4 CPU minutes instead of 140 s, because the first 32 ns of each sample phase are integrated in 0.5 ns steps. The CI run below has the figures of every corner.
 
 | Block figure | ss_cold | tt | ff_hot |
 |---|---|---|---|
@@ -256,7 +303,7 @@ The run at tt also draws the stretch rows' five fixed seeds, as CI does. Mismatc
 | 4 | -0.02 | 60.33 | 75.44 | -101.12 | -75.44 | 25.68 |
 | 5 | 5.84 | 60.43 | 76.04 | -100.44 | -76.04 | 24.39 |
 
-Every seed meets the SFDR stretch row. Seed 2 misses hd2_below_hd3 by 0.95 dB, and its second harmonic is real: the same parameter file with the model's noise turned off gave HD2 at -94.0 dBc and HD3 at -78.6 dBc, and 1619 cycles instead of 1637 gave -97.0 dBc. With mismatch the two gates inject differently, so the even part of the injection no longer cancels between the sides. At ss_cold and ff_hot, where the third harmonic is near -86 dBc, the nominal devices already give only 7.6 and 13.5 dB. The row is a stretch row, judged at tt, and gates nothing. An earlier run of the same seeds with the model stepping in fixed 0.5 ns steps read 20.6 dB for seed 2, so single figures of the second harmonic move by a few dB with details of the model.
+Every seed meets the SFDR stretch row. Seed 2 misses hd2_below_hd3 by 0.95 dB, and its second harmonic is real: the same parameter file with the model's noise turned off gave HD2 at -94.0 dBc and HD3 at -78.6 dBc, and 1619 cycles instead of 1637 gave -97.0 dBc. Later runs with the model's tables changed one at a time put that second harmonic down to the comparator's offset acting on the quantiser, not to the two gates' injection (doc/notes/hd2-below-hd3.md). At ss_cold and ff_hot, where the third harmonic is near -86 dBc, the nominal devices already give only 7.6 and 13.5 dB. The row is a stretch row, judged at tt, and gates nothing. An earlier run of the same seeds with the model stepping in fixed 0.5 ns steps read 20.6 dB for seed 2, so single figures of the second harmonic move by a few dB with details of the model.
 
 The first cut used 4096 codes of 409 cycles. In CI it gave SNDR 60.65, 60.54 and 60.57 dB and, at tt with five seeds, SFDR from 73.36 to 80.16 dBc and hd2_below_hd3 from 12.60 to 28.66 dB. Sample 2 missed the stretch row with HD2 at -92.75 dBc, which is the noise of one bin of a 4096-point record (about -94 dBc), not a harmonic. The same parameter file gave -91.5 dBc with the model's noise turned off, where the quantisation error fills the bin, and -100.5 dBc with 16384 codes, so the record went to 16384 codes.
 
