@@ -64,7 +64,7 @@ Both frames are specified at 12 MHz (1 MS/s). `make fmax` found how far each goe
 | default | 40.0 | 40.0 | the logic: code and done read at the falling edge after edge 12, with 10 ns of the half-cycle for the pin buffers and the receiver |
 | redundant | 40.0 | 27.7 | at tt the logic as above, at ss_cold tracking in its one sample cycle |
 
-On the transistors alone the default frame keeps every code within one LSB of its 12 MHz code up to 80 MHz at tt and 72 MHz at ss_cold, and the redundant frame up to 56 MHz and 32 MHz. The redundant frame is not the faster one, because it samples for one cycle, and its value is its tolerance of early settling, reference and decision errors.
+On the transistors alone the default frame keeps every code within one LSB of its 12 MHz code up to 80 MHz at tt and 72 MHz at ss_cold, and the redundant frame up to 56 MHz and 32 MHz. The behavioural model predicts 72 and 56 MHz for the default frame and 52 and 32 MHz for the redundant frame at tt and ss_cold, from block runs at the same corner. The redundant frame is not the faster one, because it samples for one cycle, and its value is its tolerance of early settling, reference and decision errors.
 
 ## Operating conditions
 

@@ -134,13 +134,13 @@ The redundant frame is limited by tracking in its one sample cycle. As the clock
 
 The logic in these runs is the d_cosim model, which takes no time, so the routed logic's delay from the clock to the DAC and sampling controls (2.42 ns at slow_cold in the flow at 83.333 ns) is added to each half-cycle. The flow then times the routed logic at that period and at a fixed list of periods (`tclsh scripts/flow.tcl --period NS --work DIR`, slow and fast library corners with the 5 % derate). The stated clock is the shortest period of that list at or above the transistors' period with the delay at which the flow meets setup and hold at every library corner with no routing violation.
 
-| Period (ns) | 22.7 | 23 | 24 | 25 | 26 | 28 | 32 | 36.1 | 40 |
-|---|---|---|---|---|---|---|---|---|---|
-| Setup slack (ns) | -0.860 | -0.721 | -0.228 | 0.100 | 0.511 | 1.534 | 1.520 | 1.594 | 1.591 |
-| Hold slack (ns) | 0.223 | 0.230 | 0.241 | 0.228 | 0.228 | 0.230 | 0.234 | 0.231 | 0.233 |
-| Clock to port, slow_cold (ns) | 2.495 | 2.469 | 2.482 | 2.477 | 2.458 | 2.467 | 2.480 | 2.406 | 2.409 |
+| Period (ns) | 17.4 | 18.8 | 20 | 21 | 22 | 22.7 | 23 | 24 | 25 | 26 | 27 | 28 | 30 | 32 | 36 | 36.1 | 40 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Setup slack (ns) | -3.514 | -2.827 | -2.230 | -1.733 | -1.222 | -0.860 | -0.721 | -0.228 | 0.100 | 0.511 | 1.069 | 1.534 | 1.510 | 1.520 | 1.579 | 1.594 | 1.591 |
+| Hold slack (ns) | 0.101 | 0.232 | 0.229 | 0.227 | 0.238 | 0.223 | 0.230 | 0.241 | 0.228 | 0.228 | 0.230 | 0.230 | 0.228 | 0.234 | 0.216 | 0.231 | 0.233 |
+| Clock to port, slow_cold (ns) | 2.486 | 2.479 | 2.522 | 2.508 | 2.496 | 2.495 | 2.469 | 2.482 | 2.477 | 2.458 | 2.467 | 2.467 | 2.490 | 2.480 | 2.422 | 2.406 | 2.409 |
 
-Below 25 ns the worst path is code and done to the pins, which the constraints have read at the falling edge after edge 12 with 10 ns left to the pin buffers and the receiver. The comparator's decision into the accumulator is no longer the worst path, since the logic forms the sum with the trial's step ahead of the decision and the decision only selects it.
+The flows ran side by side on five cores, about 17 minutes of wall time for all seventeen periods, with every route free of violations and the gate-level logic bench passing on each routed netlist. Below 25 ns the worst path is code and done to the pins, which the constraints have read at the falling edge after edge 12 with 10 ns left to the pin buffers and the receiver. The comparator's decision into the accumulator is no longer the worst path, since the logic forms the sum with the trial's step ahead of the decision and the decision only selects it.
 
 | Frame, corner | Transistors (MHz) | With the logic's delay (ns) | Stated clock (MHz) | Limited by |
 |---|---|---|---|---|
@@ -148,6 +148,17 @@ Below 25 ns the worst path is code and done to the pins, which the constraints h
 | default, ss_cold | 72 | 18.8 | 40.0 | logic (pins) |
 | redundant, tt | 56 | 22.7 | 40.0 | logic (pins) |
 | redundant, ss_cold | 32 | 36.1 | 27.7 | tracking in one cycle |
+
+The model's prediction, `signoff sim records/fmax.toml model_fmax --corner tt,ss_cold --samples 0` (block runs at the corner, then the model at the same clocks on inputs beside ten thresholds, doc/notes/model-redundant.md), stands beside the transistors' highest clock.
+
+| Frame, corner | Transistors (MHz) | Model (MHz) | What ends the model's list |
+|---|---|---|---|
+| default, tt | 80 or more | 72 | C_8's step at decision 2 |
+| default, ss_cold | 72 | 56 | C_8's step at decision 2, near 240 LSB, a threshold that the transistor deck does not hold |
+| redundant, tt | 56 | 52 | tracking in one cycle |
+| redundant, ss_cold | 32 | 32 | tracking in one cycle |
+
+The first cut of the model tracked through the DC on-resistance alone and put the redundant frame at 52 MHz at ss_cold. The gate's bodies still at the rails in the first few ns and the array's bottom plates settling behind the top plate make tracking slower, and the model now takes both from a block run (tgate_track).
 
 The redundant frame is therefore slower than the default frame at ss_cold. Its value is the tolerance of its first five decisions, not speed. Starting the gate's tracking at the falling edge after the last decision, where b11 is held and no step follows, would give it half a cycle more; that was not built.
 
