@@ -211,7 +211,7 @@ behavioural model and its benches.
        32 units in the array's unit table, tests/faults/cdac_c6_units.patch,
        since the split of C_8; before it, half a of C6 alone), typed out into
        cells/cdac.spice by its build.
-     - fault_circuit_model in CI, caught by sndr at every corner (26.5 dB
+     - fault_circuit_model in CI, caught by sndr at every corner (20.4 dB
        at tt, doc/runs.md).
    * - R19
      - medium
@@ -254,15 +254,18 @@ behavioural model and its benches.
      - The HD2-below-HD3 stretch row is missed (14.1 dB at one of five
        seeds at tt, 7.6 dB at ss_cold and 13.5 dB at ff_hot with nominal
        devices), and signoff/pending did not list it.
-     - Listed in signoff/pending with its best figure. Three recorded
-       attempts on the sampling gate (plate-side dummies, larger devices,
-       a fixed n-well) each missed ff_hot and cost HD3 or gain somewhere,
-       so the gate is unchanged. Runs with the model's tables changed one
-       at a time showed the second harmonic comes from the comparator's
-       offset acting on the quantiser, not from the gates' injection
-       mismatch.
-     - model_sine's five seeds in CI; the pending row;
-       doc/notes/hd2-below-hd3.md.
+     - Three recorded attempts on the sampling gate (plate-side dummies,
+       larger devices, a fixed n-well) each missed ff_hot and cost HD3 or
+       gain somewhere, so the gate is unchanged. Runs with the model's
+       tables changed one at a time showed the second harmonic comes from
+       the comparator's offset acting on the quantiser, not from the
+       gates' injection mismatch. Once the model took the gate's tracking
+       start, the row held at tt's five seeds (18.9 dB at the worst), so
+       signoff refuses a pending row over it, and the misses with nominal
+       devices at ss_cold and ff_hot (5.9 and 14.0 dB) stand in
+       signoff/pending under a key of the project's own.
+     - model_sine's five seeds in CI; the pending row
+       hd2_below_hd3_corners; doc/notes/hd2-below-hd3.md.
    * - R23
      - high
      - The plan expected the redundant frame to raise the clock about two

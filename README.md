@@ -18,9 +18,10 @@ The comparator core is drawn in Magic and every bench that holds it simulates it
 
 | Parameter | ss_cold | tt | ff_hot | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| SNDR, -1 dBFS near 100 kHz at 1 MS/s (dB) | 60.69 | 60.53 | 60.45 | ≥ 56 | model | CI, model_sine |
-| SFDR with mismatch, worst of five seeds at tt (dBc) | | 72.9 | | ≥ 66 (stretch) | model | CI, model_sine |
-| HD2 below HD3 with mismatch, worst of five seeds at tt (dB) | | 14.1 (missed, listed in signoff/pending) | | ≥ 15 (stretch) | model | CI, model_sine |
+| SNDR, -1 dBFS near 100 kHz at 1 MS/s (dB) | 60.70 | 60.57 | 60.47 | ≥ 56 | model | CI, model_sine |
+| SNDR in the redundant frame, as above (dB) | 60.71 | 60.54 | 60.45 | ≥ 56 (own row) | model | CI, model_sine_redundant |
+| SFDR with mismatch, worst of five seeds at tt (dBc) | | 72.7 | | ≥ 66 (stretch) | model | CI, model_sine |
+| HD2 below HD3 with mismatch, worst of five seeds at tt (dB) | | 18.9 | | ≥ 15 (stretch) | model | CI, model_sine |
 | Model codes against transistor codes, eight inputs (LSB) | 0 | 0 | 1 | ≤ 1 | model, extracted comparator | CI, model_agree |
 | Worst code distance from the least-squares line, eight inputs over ±0.7 V (LSB) | 0.40 | 0.46 | 0.45 | ≤ 3 | extracted comparator | CI, convert8 |
 | Fitted gain (codes per 1.5625 mV) | 1.018 | 1.022 | 1.027 | 0.995 to 1.035 | extracted comparator | CI, convert8 |

@@ -336,10 +336,11 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 |---|---|---|---|
 | fault_layout | pre_p_long_route.patch: pre_p routed round the upper pair row on metal4 | symmetry (comparator) | preamp pair 2.88 % against 0.84 %, with DRC and LVS still clean |
 | fault_circuit | tgate_standard_vt.patch: the gate's switch pair on standard-Vt devices | tgate_on_resistance (necsar) | 7996 Ω at ss_cold against 1000 Ω, where it bites; 961 Ω at tt and 521 Ω at ff_hot still pass |
-| fault_circuit_model | cdac_half_c6.patch: half a of C6 typed with 32 units in cells/cdac.tcl, and cdac.spice typed out again by the fault's build | sndr (necsar, model) | 26.51, 26.51 and 26.53 dB at ss_cold, tt and ff_hot against 56 dB, with HD3 near -35 dBc and SFDR near 30 dBc |
-| fault_logic | testmode_wrong_bit.patch: the test-mode multiplexer steers C_j by bit j of the forced code instead of bit j + 1 | logic_bench (necsar) | 9895 failed checks of 137728; only K = 0 and the codes whose set bits run unbroken down from bit 9 keep their array state |
+| fault_circuit_model | cdac_c6_units.patch: C6 typed with 32 units in the unit table of cells/cdac.tcl, and cdac.spice typed out again by the fault's build | sndr (necsar, model) | 20.39, 20.40 and 20.41 dB at ss_cold, tt and ff_hot against 56 dB in the CI run of the redundant frame (26.5 dB when the slip was in half a of C6 alone, before C_8 was split) |
+| fault_logic_redundant | redundant_step.patch: the accumulator adds 8 instead of 16 for the C_r trial | logic_bench (necsar) | 1498 failed checks of 335438, all in groups with redundant frames |
+| fault_logic | testmode_wrong_bit.patch: the test-mode multiplexer steers C_j by bit j of the forced code instead of bit j + 1 | logic_bench (necsar) | 9895 failed checks of 137728 (9973 of 335427 with the redundant frame's bench); only K = 0 and the codes whose set bits run unbroken down from bit 9 keep their array state |
 
-The figures come from scratch copies of the project with the patch applied: `signoff sim signoff/necsar.toml tgate_ron --corner C`, `make layout` with `signoff extract` and scripts/symmetry.tcl, `signoff sim signoff/necsar.toml model_sine --corner tt,ss_cold,ff_hot --samples 0` after the fault's build (16384 codes; the 4096-code record of the first CI run with the model gave the same to 0.03 dB), and `tclsh scripts/logic_bench.tcl`. signoff's faults check caught all four in the CI run below.
+The figures come from scratch copies of the project with the patch applied: `signoff sim signoff/necsar.toml tgate_ron --corner C`, `make layout` with `signoff extract` and scripts/symmetry.tcl, `signoff sim signoff/necsar.toml model_sine --corner tt,ss_cold,ff_hot --samples 0` after the fault's build (16384 codes; the 4096-code record of the first CI run with the model gave the same to 0.03 dB), and `tclsh scripts/logic_bench.tcl`. signoff's faults check caught all five in the CI run below.
 
 ## CPU time per bench at tt
 

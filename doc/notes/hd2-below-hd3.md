@@ -90,3 +90,7 @@ Across the attempts HD2 rises at some cases and falls at others by up to 16 dB, 
 ## Conclusion
 
 The second harmonic that sets the row is the quantisation error's even part, made by the comparator's offset, and not the sampling gates. No attempt met the row at ss_cold and ff_hot as well as at the five tt seeds, and each cost HD3 or the gain somewhere, so the gate stays as signed off. Each attempt met seven of the eight cases and missed ff_hot. Attempt 2 came closest, since it alone kept HD3 within 0.6 dB and the on-resistance of the signed-off gate, but its passes at seed 2 and ss_cold came from the shuffle of the HD2 bin, and its ff_hot figure fell to 5.4 dB. Since an ideal 10-bit quantiser with an offset reaches -93.6 dBc in this bin, the row is out of reach for a converter whose HD3 lies below about -78.6 dBc unless the offset is made a multiple of half an LSB or the code steps are smeared by noise. Neither is a change to the gate.
+
+## Later
+
+When the model took the gate's slower tracking in its first 30 ns (doc/notes/model-redundant.md), the CI run of model_sine read 21.9, 18.9, 27.4, 26.6 and 24.7 dB for the five seeds at tt, so the stretch row now holds there, and 5.9 and 14.0 dB with nominal devices at ss_cold and ff_hot. Nothing in the gate changed. The HD2 bin moved because the sine's peaks now fall elsewhere between the codes, as the cause above says, so the margin at tt is chance as much as design. signoff refuses a pending row over a row that holds, so the corners' figures stand in signoff/pending under the project's own key hd2_below_hd3_corners.
