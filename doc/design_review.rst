@@ -296,3 +296,14 @@ behavioural model and its benches.
      - ``make fmax`` with ``tclsh scripts/flow.tcl --period NS``: the flow
        meets from 25 ns (40 MHz), where the pins' read window limits it;
        tests/fmax.test and tests/flow.test.
+   * - R28
+     - medium
+     - CI had about five minutes of margin to 30 minutes, bounded by the
+       three testmode runs, and the redundant frame adds a second
+       whole-converter bench at every corner.
+     - Extraction of the arrays belongs to the next stage. The CI time
+       was measured: the model runs, now about 4 CPU minutes each, bound
+       it rather than testmode, so testmode stays one bench.
+     - The timed CI run on a clean clone: 26 minutes 5 seconds
+       (doc/runs.md, doc/notes/ci-time.md).
+

@@ -367,3 +367,22 @@ With the drawn comparator, the last CI run on a clean clone with an empty HOME, 
 
 With the model, the logic flow and the two new faults, three CI runs on clean clones with an empty HOME took 23 minutes 4 seconds (the model's first cut, 4096 codes), 29 minutes 54 seconds (16384 codes with 0.5 ns steps, about 210 CPU seconds a model run) and 24 minutes 3 seconds (the present model, about 140 CPU seconds a run). In the last, the spec check of signoff/necsar.toml took 1200 s, still bounded by the three testmode runs, which start first and end after every other bench, and the faults check 218 s after it, most of it the model fault's three sine runs. signoff gives each of the three faults 2 of the 8 cores, so those three runs take two rounds. signoff/comparator.toml ran beside it on one core and ended SIGNOFF PASS, and signoff/necsar.toml ended SIGNOFF PASS too. The run used 132 CPU-minutes. The unit tests were 175 passed, 0 failed.
 
+With the redundant frame, CI on a clean clone with an empty HOME took 26 minutes 5 seconds of wall time (1565 s) on 8 cores with nothing else running: the unit tests gave 228 passed, 0 failed, signoff/comparator.toml ended SIGNOFF PASS beside it, and signoff/necsar.toml spent 935 s in its spec check and 612 s in its faults check and ended SIGNOFF PASS. The run before it, the same design with a pending row over the stretch row that signoff refused, took 1544 s with every figure the same. The whole-converter benches are no longer the bound: testmode took 486 CPU seconds at tt and convert8 about 130, while a model_sine run now takes about 4 CPU minutes, and the model's runs (eight of model_sine, three each of model_sine_redundant and model_agree) end the spec check. The model fault's three sine runs on the two cores that signoff gives each fault take most of the faults check. The margin to 30 minutes is about four minutes, so testmode was not split by forced code.
+
+| Figure from that CI run | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| convert8 inl_lsb, gain_lsb | 0.405, 1.0177 | 0.464, 1.0220 | 0.452, 1.0266 |
+| convert8_redundant inl_lsb, gain_lsb | 0.393, 1.0181 | 0.464, 1.0220 | 0.452, 1.0266 |
+| testmode error_lsb, bracket_misses | 0, 0 | 0, 0 | 0, 0 |
+| model_sine sndr_db, sfdr_dbc, hd3_dbc | 60.70, 82.2, -87.3 | 60.57, 77.2, -77.2 | 60.47, 84.3, -87.1 |
+| model_sine hd2_below_hd3_db, nominal devices | 5.9 | 33.0 | 14.0 |
+| model_sine_redundant sndr_db | 60.71 | 60.54 | 60.45 |
+| model_agree agree_lsb | 0 | 0 | 1 |
+
+| tt seed | offset_mv | sndr_db | sfdr_dbc | hd2_dbc | hd3_dbc | hd2_below_hd3_db |
+|---|---|---|---|---|---|---|
+| 1 | -0.61 | 60.47 | 75.19 | -97.11 | -75.19 | 21.91 |
+| 2 | 1.15 | 60.50 | 78.95 | -97.85 | -78.95 | 18.90 |
+| 3 | 0.66 | 60.40 | 72.73 | -100.15 | -72.73 | 27.42 |
+| 4 | -0.02 | 60.33 | 74.64 | -101.28 | -74.64 | 26.65 |
+| 5 | 5.84 | 60.42 | 76.85 | -101.58 | -76.85 | 24.73 |
