@@ -45,3 +45,6 @@ Runs on the RTL with the redundant frame (three CPU-minutes each):
 | 28 | 0.111 (slow_cold) | 0.230 (fast_hot) | 2.523 | 0 | 0 |
 
 The clock to port is 2.31 to 2.34 ns at slow_hot and 0.74 to 0.81 ns at the fast corners. At 83.333 ns the worst setup path is the 4 ns budget of the DAC controls. At 30 ns and 28 ns it is the comparator's decision into the accumulator (cmp to sum[8] through the step adder), which has the half period less 10 ns, so its budget shrinks by 0.5 ns for every nanosecond taken off the period. At 28 ns timing repair made that path about 0.5 ns faster than at 30 ns, and it still met with 0.111 ns. No shorter period was run. No slew or capacitance violation was reported at any period. The gate-level bench ran 335427 checks on each routed netlist with no failure.
+
+Those runs were on the first cut of the accumulator, which added the step to the sum after the decision arrived. The logic now forms the sum with the trial's step ahead of the decision, and the decision only selects it, so the comparator's path into the accumulator is a multiplexer. With that, the flow meets from 25 ns, and below it the worst path is code and done to the pins, which the constraints read at the falling edge after edge 12 with 10 ns left for the pin buffers and the receiver (`make fmax`, doc/runs.md).
+
