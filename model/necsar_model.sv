@@ -3,13 +3,13 @@
 // Behavioural model of necsar around its own SAR logic, rtl/sar_logic.sv. Each side's top
 // plate tracks its input through the sampling gate while sample is high, as a first-order
 // lag whose time constant follows the gate's on-resistance at the plate's voltage and the
-// time since the gate closed, and keeps the gate's injection and the comparator's input charge when the gate opens. The
-// logic then switches the measured half weights, and the comparator decides on every
-// falling clock edge from the plates' difference, its offset and its noise. Each DAC
-// channel's step reaches the comparator late, through a delay and a single pole of its own
-// and then the preamp's pole, so a step that has not settled by the latch's edge leaves a
-// residue. The figures come from a parameter file (+parameters=FILE) written from block
-// runs at one corner and seed; with none the model is an ideal converter.
+// time since sample rose, and keeps the gate's injection and the comparator's input charge
+// when the gate opens. The logic then switches the measured half weights, and the
+// comparator decides on every falling clock edge from the plates' difference, its offset
+// and its noise. Each DAC channel's step reaches the comparator late, through a delay and a
+// single pole of its own and then the preamp's pole, so a step that has not settled by the
+// latch's edge leaves a residue. The figures come from a parameter file (+parameters=FILE)
+// written from block runs at one corner and seed; with none the model is an ideal converter.
 
 module necsar_model (
     input  real        vinp,
@@ -48,6 +48,7 @@ module necsar_model (
     real w_pb [0:9];
     real w_na [0:9];
     real w_nb [0:9];
+    // time constants in s, delays in ns once read
     real dac_tau [0:9];
     real dac_delay [0:9];
     real preamp_tau = 0.0;
@@ -405,9 +406,8 @@ module necsar_model (
     // Tracking: dv/dt = (vin - v) / tau(v), with tau(v) = (ron(v) * factor + rsrc) * c_top. The
     // input holds its value between changes, so each interval is integrated in steps of at
     // most TRACK_STEP_NS, with ron taken at the step's start and the rest at its middle. The
-    // factor follows the time
-    // since sample rose (wells still on their way from the rails, array settling behind the
-    // plate). With settling figures the DAC returns to its start while the gate tracks, so
+    // factor follows the time since sample rose (wells still on their way from the rails,
+    // array settling behind the plate). With settling figures the DAC returns to its start while the gate tracks, so
     // the plates carry the part of its step still to come, and the gate pulls each side to
     // its input less its half of that part. The steps shrink to SETTLING_STEP_NS for the
     // first SETTLING_WINDOW_NS, where the factor and the DAC's return change quickly.

@@ -181,7 +181,7 @@ proc model::track_factors {rows ron c_top rsrc} {
             set level [format %.3f [lindex $case 0 $offset]]
             set factor 1.0
             for {set j 1} {$j < 59} {incr j} {
-                lassign [lrange [lindex $case $j] 0 end] time
+                set time [lindex $case $j 0]
                 set final [lindex $case $j $offset]
                 set residue [expr {[lindex $case $j [expr {$offset + 3}]] - $final}]
                 set before [expr {[lindex $case [expr {$j - 1}] [expr {$offset + 3}]] - $final}]
@@ -205,8 +205,11 @@ proc model::track_factors {rows ron c_top rsrc} {
         set counts [dict create]
         foreach entry [dict get $by_level $level] {
             lassign $entry time factor
+            if {![dict exists $sums $time]} {
+                dict set sums $time 0.0
+            }
             dict incr counts $time
-            dict set sums $time [expr {[expr {[dict exists $sums $time] ? [dict get $sums $time] : 0.0}] + $factor}]
+            dict set sums $time [expr {[dict get $sums $time] + $factor}]
         }
         foreach time [lsort -integer [dict keys $sums]] {
             lappend result [list $level $time [expr {[dict get $sums $time] / [dict get $counts $time]}]]
@@ -266,10 +269,6 @@ proc model::blocks {folder} {
         latch_delay [expr {[dict get $settle_figures latch_delay_ns] * 1e-9}]]
 }
 
-proc model::max0 {value} {
-    return [expr {max($value, 0.0)}]
-}
-
 proc model::dict_value {values name what} {
     if {![dict exists $values $name]} {
         error "$what printed no $name"
@@ -306,7 +305,7 @@ proc model::write_parameters {path figures} {
         puts $channel "dac_delay $bit $delay"
     }
     puts $channel "preamp_tau [dict get $figures preamp_tau]"
-    puts $channel "latch_delay [max0 [dict get $figures latch_delay]]"
+    puts $channel "latch_delay [expr {max([dict get $figures latch_delay], 0.0)}]"
     foreach row [dict get $figures ron] {
         puts $channel "ron [join $row]"
     }
