@@ -367,7 +367,7 @@ With the drawn comparator, the last CI run on a clean clone with an empty HOME, 
 
 With the model, the logic flow and the two new faults, three CI runs on clean clones with an empty HOME took 23 minutes 4 seconds (the model's first cut, 4096 codes), 29 minutes 54 seconds (16384 codes with 0.5 ns steps, about 210 CPU seconds a model run) and 24 minutes 3 seconds (the present model, about 140 CPU seconds a run). In the last, the spec check of signoff/necsar.toml took 1200 s, still bounded by the three testmode runs, which start first and end after every other bench, and the faults check 218 s after it, most of it the model fault's three sine runs. signoff gives each of the three faults 2 of the 8 cores, so those three runs take two rounds. signoff/comparator.toml ran beside it on one core and ended SIGNOFF PASS, and signoff/necsar.toml ended SIGNOFF PASS too. The run used 132 CPU-minutes. The unit tests were 175 passed, 0 failed.
 
-With the redundant frame, CI on a clean clone with an empty HOME took 26 minutes 5 seconds of wall time (1565 s) on 8 cores with nothing else running: the unit tests gave 228 passed, 0 failed, signoff/comparator.toml ended SIGNOFF PASS beside it, and signoff/necsar.toml spent 935 s in its spec check and 612 s in its faults check and ended SIGNOFF PASS. The run before it, the same design with a pending row over the stretch row that signoff refused, took 1544 s with every figure the same. The whole-converter benches are no longer the bound: testmode took 486 CPU seconds at tt and convert8 about 130, while a model_sine run now takes about 4 CPU minutes, and the model's runs (eight of model_sine, three each of model_sine_redundant and model_agree) end the spec check. The model fault's three sine runs on the two cores that signoff gives each fault take most of the faults check. The margin to 30 minutes is about four minutes, so testmode was not split by forced code.
+With the redundant frame, CI on a clean clone with an empty HOME took 26 minutes 5 seconds of wall time (1565 s) on 8 cores with nothing else running: the unit tests gave 228 passed, 0 failed, signoff/comparator.toml ended SIGNOFF PASS beside it, and signoff/necsar.toml spent 935 s in its spec check and 612 s in its faults check and ended SIGNOFF PASS. The run before it, the same design with a pending row over the stretch row that signoff refused, took 1544 s with every figure the same. A last run after a clean-up of the model's scripts, with every figure the same again, took 26 minutes 43 seconds (1603 s: 985 s of spec check and 595 s of faults), so the spread between runs is about a minute. The whole-converter benches are no longer the bound: testmode took 486 CPU seconds at tt and convert8 about 130, while a model_sine run now takes about 4 CPU minutes, and the model's runs (eight of model_sine, three each of model_sine_redundant and model_agree) end the spec check. The model fault's three sine runs on the two cores that signoff gives each fault take most of the faults check. The margin to 30 minutes is about four minutes, so testmode was not split by forced code.
 
 | Figure from that CI run | ss_cold | tt | ff_hot |
 |---|---|---|---|

@@ -16,4 +16,4 @@ convert8 and testmode now use `.option klu` and `tran 1n T 0 5n`. CI took 23 and
 
 The model stage added model_sine (eight runs), model_agree (three transistor conversions), the flow and two faults. Its first CI run took 23 minutes. Moving the model to 16384 codes with 0.5 ns steps took it to 29 minutes 54 seconds, because the model fault's three sine runs come after the spec check and share 2 cores. Integrating the tracking exactly between the input's 1 ns updates, with a direct look-up of the on-resistance, brought a model run from about 210 to 140 CPU seconds and CI back to 24 minutes (doc/runs.md).
 
-The redundant frame added convert8_redundant and model_sine_redundant at every corner, a logic fault, and three block runs to every model run (cdac_settle, preamp_pole and tgate_track). The model's tracking start, integrated in 0.5 ns steps for the first 32 ns of each sample phase together with the DAC's return, doubled a model_sine run to about 4 CPU minutes, and the model runs now end the spec check rather than testmode. CI took 26 minutes 5 seconds. The first place to win time back is the model's inner loop, whose DAC-return settling in the tracking steps takes about half of a run (a 2048-code run took 25.4 CPU s with every figure, 19.1 s without the tracking table and 13.2 s without the settling figures).
+The redundant frame added convert8_redundant and model_sine_redundant at every corner, a logic fault, and three block runs to every model run (cdac_settle, preamp_pole and tgate_track). The model's tracking start, integrated in 0.5 ns steps for the first 32 ns of each sample phase together with the DAC's return, doubled a model_sine run to about 4 CPU minutes, and the model runs now end the spec check rather than testmode. CI took 26 minutes 5 seconds, and 26 minutes 43 seconds in the last run. The first place to win time back is the model's inner loop, whose DAC-return settling in the tracking steps takes about half of a run (a 2048-code run took 25.4 CPU s with every figure, 19.1 s without the tracking table and 13.2 s without the settling figures).
