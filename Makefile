@@ -2,12 +2,20 @@
 
 TCLSH ?= tclsh
 
-.PHONY: all cosim cdac convert sine-transistors generated unit signoff test clean crossings mismatch fullscale bench layout layout-plot plots flow fmax
+.PHONY: all cosim model model-rate cdac convert sine-transistors generated unit signoff test clean crossings mismatch fullscale bench layout layout-plot plots flow fmax
 
-all: cosim layout
+all: cosim model layout
 
 cosim:
 	$(TCLSH) scripts/build_cosim.tcl
+
+# the behavioural model under Verilator, build/model/convert_tb
+model:
+	$(TCLSH) scripts/build_model.tcl
+
+# conversions per CPU second of the model on a kept parameter file, a benchmark
+model-rate: model
+	$(TCLSH) scripts/model_rate.tcl
 
 cdac:
 	$(TCLSH) cells/cdac.tcl
@@ -26,18 +34,18 @@ flow:
 	$(TCLSH) scripts/flow.tcl
 
 # datasheet plots: the model's spectrum and convert8's codes at tt
-plots: cosim layout layout-plot
+plots: cosim model layout layout-plot
 	$(TCLSH) scripts/plots.tcl
 
 # Recorded run, not in CI: about 52 CPU-minutes at any corner, then the model on the same inputs
 CORNER ?= tt
-sine-transistors: cosim layout
+sine-transistors: cosim model layout
 	$(TCLSH) scripts/sine_transistors.tcl $(CORNER)
 
-unit: cosim
+unit: cosim model
 	$(TCLSH) tests/all.tcl
 
-signoff: cosim generated layout
+signoff: cosim model generated layout
 	$(TCLSH) scripts/signoff_all.tcl
 
 test: unit signoff
@@ -50,7 +58,7 @@ mismatch: cosim layout
 	$(TCLSH) scripts/mismatch.tcl
 
 # both frames at a fixed list of clocks at tt and ss_cold, about 150 CPU-minutes
-fmax: cosim layout
+fmax: cosim model layout
 	$(TCLSH) scripts/fmax.tcl
 
 fullscale: cosim layout
@@ -58,7 +66,7 @@ fullscale: cosim layout
 
 # one bench by hand: make bench BENCH=decision CORNER=ss_cold
 BENCH ?= convert8
-bench: cosim layout
+bench: cosim model layout
 	$(TCLSH) scripts/bench.tcl $(BENCH) $(CORNER)
 
 # signoff compares the committed cdac.spice with this fresh copy

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was designed, by hand arithmetic on
 the kit's model cards and no simulation. Each finding below names the case
 that breaks the plan, how bad it is, what was changed, and the run or test
-that now covers it. A later read of the plan added G1.
+that now covers it. A later read of the plan added G1, and the reviews of
+the later plans added R10 to R34. R24, R26 and R27 concern the current cut
+and power-down, and are entered when those are built.
 
 .. list-table::
    :header-rows: 1
@@ -306,4 +308,69 @@ behavioural model and its benches.
        it rather than testmode, so testmode stays one bench.
      - The timed CI run on a clean clone: 26 minutes 5 seconds
        (doc/runs.md, doc/notes/ci-time.md).
-
+   * - R29
+     - high
+     - CI took about 8100 CPU seconds with the redundant frame. Fourteen
+       model runs took about 206 CPU s each in Icarus on top of their
+       block runs, and testmode 690 CPU s at each corner, so a machine
+       with 2 cores would need over an hour, before the drawn path adds
+       extraction.
+     - The model is built once by Verilator (``make model``) and runs a
+       16384-code sine in about 1.2 CPU s. model_sine prints both frames
+       from one set of block runs, so model_sine_redundant is gone.
+       testmode's CPU time was cut with every figure unchanged.
+     - The CI record with each bench's seconds at each corner, made by
+       scripts/cpu_table.tcl from the CI run's build folder (doc/runs.md,
+       "Simulation cost").
+   * - R30
+     - high
+     - A first Verilator build gave every draw of ``$dist_normal`` the same
+       value, so the noisy model was silently noiseless.
+     - Verilator 5.046 takes the seed for an output only and made both
+       seeds locals cleared at every call. They are kept as module state
+       with a pragma (doc/notes/model-verilator-seed.md). Icarus's extra
+       kT/C draw at reset was removed, so both simulators draw alike.
+     - tests/model.test: noise-split and ktc-split (a DC input on a
+       threshold splits as the normal distribution predicts, within four
+       standard deviations of the count), noise-off; a build without the
+       pragmas fails both split tests.
+   * - R31
+     - medium
+     - A 16384-code record cannot judge HD2 between two models, since one
+       bin's noise lies near -100 dBc.
+     - Icarus and Verilator are compared code for code with the noise
+       off, and on SNDR, HD3 and SFDR with it on; HD2 is printed only.
+       One comparator draw per falling edge is kept.
+     - ``tclsh scripts/model_compare.tcl`` at three corners in both frames
+       and five tt seeds (doc/runs.md, "Simulation cost").
+   * - R32
+     - high
+     - Once the gates and arrays are drawn the converter simulates their
+       extraction, so circuit faults planted in cells/tgate.spice or in
+       the unit table of cells/cdac.tcl move no figure.
+     - Each leaf's layout script will take its sizes and unit counts from
+       the same source as its schematic, and both faults will be planted
+       there with a build that remakes both views.
+     - To be covered when the gates and arrays are drawn: fault_circuit
+       and fault_circuit_model caught with the leaves drawn. Today both
+       leaves are schematic, and both faults are caught in CI.
+   * - R33
+     - medium
+     - The current cut was sized from a 1.4 ns preamp pole, but preamp_pole
+       reads 1.85 ns at tt and 1.89 ns at ff_hot with the 38.5 uA tail, so
+       a 12 uA tail would miss the recovery row.
+     - The cut is sized against the slowest corner's measured pole.
+     - To be covered by the recovery row at every corner when the current
+       is cut. preamp_pole now reads 1.73, 1.85 and 1.89 ns at ss_cold,
+       tt and ff_hot (model_sine's block runs).
+   * - R34
+     - medium
+     - cdac_settle fitted each channel in one direction, and C_7 to C_5
+       read twice as slow as C_8m with no known cause.
+     - Every channel is stepped both ways with each plate and the
+       difference fitted. The cause was the fit, not the direction: each
+       step has a slow side pulled up through its pfet and a fast side
+       that overshoots (doc/notes/dac-settle-direction.md). The model
+       takes each direction's time constant and delay.
+     - cdac_settle at every corner in each model run; the settle-direction
+       tests in tests/model.test.

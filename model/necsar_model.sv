@@ -48,9 +48,12 @@ module necsar_model (
     real w_pb [0:9];
     real w_na [0:9];
     real w_nb [0:9];
-    // time constants in s, delays in ns once read
-    real dac_tau [0:9];
-    real dac_delay [0:9];
+    // Each channel's step as the differential rises (up) and falls (down): time constants
+    // in s, delays in ns once read
+    real dac_tau_up [0:9];
+    real dac_tau_down [0:9];
+    real dac_delay_up [0:9];
+    real dac_delay_down [0:9];
     real preamp_tau = 0.0;
     real latch_delay = 0.0;
     logic settling = 1'b0;
@@ -96,18 +99,24 @@ module necsar_model (
     logic sample;
     logic [9:0] dn;
     logic [9:0] up;
-    integer noise_seed;
-    integer sampling_seed;
+    // The seed of $dist_normal is an output only to Verilator 5.046, which then made
+    // these locals cleared at every call, so every draw came out the same. Kept public,
+    // they stay module state and each call moves its seed on.
+    integer noise_seed /*verilator public_flat_rw*/;
+    integer sampling_seed /*verilator public_flat_rw*/;
 
     // Settling state of each channel's differential step: the target, the plates' share
-    // and the preamp's share, all at channel_time, and a change that the delay still holds
+    // and the preamp's share, all at channel_time, the time constant of its last change,
+    // and a change that the delay still holds
     real  channel_time [0:9];
+    real  channel_tau [0:9];
     real  channel_target [0:9];
     real  channel_plate [0:9];
     real  channel_preamp [0:9];
     logic change_pending [0:9];
     real  change_time [0:9];
     real  change_target [0:9];
+    real  change_tau [0:9];
 
     sar_logic logic_core (
         .clk       (clk),
@@ -124,6 +133,11 @@ module necsar_model (
         .done      (done),
         .cmp_out   (cmp_out)
     );
+
+    // |x|, since $abs is Icarus's own and Verilator has none
+    function automatic real magnitude(input real x);
+        return x < 0.0 ? -x : x;
+    endfunction
 
     // Piecewise-linear look-up, held flat beyond the table's ends, 0 for an empty table.
     // Evenly spaced tables are indexed directly, because the tracking loop calls this
@@ -237,26 +251,27 @@ module necsar_model (
     endfunction
 
     // Moves one channel's state to time t, exactly: the plates' share relaxes to the target
-    // with dac_tau, and the preamp's share follows it through preamp_tau.
+    // with the time constant of its last change, and the preamp's share follows it through
+    // preamp_tau.
     task automatic relax(input integer k, input real t);
         real h, plate_error, preamp_error, plate_decay, preamp_decay, tau;
         h = (t - channel_time[k]) * 1.0e-9;
         if (h <= 0.0) return;
-        tau = dac_tau[k];
+        tau = channel_tau[k];
         plate_error = channel_plate[k] - channel_target[k];
         preamp_error = channel_preamp[k] - channel_target[k];
         plate_decay = (tau > 0.0) ? $exp(-h / tau) : 0.0;
         preamp_decay = (preamp_tau > 0.0) ? $exp(-h / preamp_tau) : 0.0;
         if (tau == 0.0 && preamp_tau == 0.0)
             preamp_error = 0.0;
-        else if ($abs(tau - preamp_tau) < 1.0e-3 * preamp_tau)
+        else if (magnitude(tau - preamp_tau) < 1.0e-3 * preamp_tau)
             preamp_error = preamp_error * preamp_decay + plate_error * (h / preamp_tau) * preamp_decay;
         else
             preamp_error = preamp_error * preamp_decay
                          + plate_error * tau / (tau - preamp_tau) * (plate_decay - preamp_decay);
         plate_error = plate_error * plate_decay;
         // a residue below a picovolt is taken as settled, so idle channels cost nothing
-        if ($abs(plate_error) < 1.0e-12 && $abs(preamp_error) < 1.0e-12) begin
+        if (magnitude(plate_error) < 1.0e-12 && magnitude(preamp_error) < 1.0e-12) begin
             plate_error = 0.0;
             preamp_error = 0.0;
         end
@@ -269,6 +284,7 @@ module necsar_model (
         if (change_pending[k] && change_time[k] <= t) begin
             relax(k, change_time[k]);
             channel_target[k] = change_target[k];
+            channel_tau[k] = change_tau[k];
             change_pending[k] = 1'b0;
         end
         if (!change_pending[k] && channel_plate[k] == channel_target[k]
@@ -293,9 +309,12 @@ module necsar_model (
             w_pb[k] = w_pa[k];
             w_na[k] = w_pa[k];
             w_nb[k] = w_pa[k];
-            dac_tau[k] = 0.0;
-            dac_delay[k] = 0.0;
+            dac_tau_up[k] = 0.0;
+            dac_tau_down[k] = 0.0;
+            dac_delay_up[k] = 0.0;
+            dac_delay_down[k] = 0.0;
             channel_time[k] = 0.0;
+            channel_tau[k] = 0.0;
             channel_target[k] = 0.0;
             channel_plate[k] = 0.0;
             channel_preamp[k] = 0.0;
@@ -320,12 +339,15 @@ module necsar_model (
                     else if (name == "seed")        count = $fscanf(file, "%d", seed);
                     else if (name == "preamp_tau")  count = $fscanf(file, "%f", preamp_tau);
                     else if (name == "latch_delay") count = $fscanf(file, "%f", latch_delay);
-                    else if (name == "dac_tau" || name == "dac_delay") begin
+                    else if (name == "dac_tau_up" || name == "dac_tau_down" || name == "dac_delay_up"
+                             || name == "dac_delay_down") begin
                         count = $fscanf(file, "%d %f", bit_index, value) - 1;
                         if (count != 1 || bit_index < 0 || bit_index > 9 || value < 0.0)
                             $fatal(1, "necsar_model: bad settling line %0s %0d in %0s", name, bit_index, path);
-                        if (name == "dac_tau") dac_tau[bit_index] = value;
-                        else dac_delay[bit_index] = value * 1.0e9;
+                        if (name == "dac_tau_up") dac_tau_up[bit_index] = value;
+                        if (name == "dac_tau_down") dac_tau_down[bit_index] = value;
+                        if (name == "dac_delay_up") dac_delay_up[bit_index] = value * 1.0e9;
+                        if (name == "dac_delay_down") dac_delay_down[bit_index] = value * 1.0e9;
                     end
                     else if (name == "w_pa" || name == "w_pb" || name == "w_na" || name == "w_nb") begin
                         count = $fscanf(file, "%d %f", bit_index, value) - 1;
@@ -364,8 +386,8 @@ module necsar_model (
         for (int t = 0; t <= 3; t++) begin
             table_even[t] = 1'b1;
             for (int k = 2; k < table_rows[t]; k++) begin
-                if ($abs((table_x[t][k] - table_x[t][k-1]) - (table_x[t][1] - table_x[t][0]))
-                    > 1.0e-9 * $abs(table_x[t][1] - table_x[t][0]))
+                if (magnitude((table_x[t][k] - table_x[t][k-1]) - (table_x[t][1] - table_x[t][0]))
+                    > 1.0e-9 * magnitude(table_x[t][1] - table_x[t][0]))
                     table_even[t] = 1'b0;
             end
         end
@@ -383,22 +405,28 @@ module necsar_model (
             $fatal(1, "necsar_model: a negative preamp_tau or latch_delay in %0s", path);
         latch_delay = latch_delay * 1.0e9;
         settling = preamp_tau > 0.0 || latch_delay > 0.0;
-        for (int k = 0; k <= 9; k++) settling = settling || dac_tau[k] > 0.0 || dac_delay[k] > 0.0;
+        for (int k = 0; k <= 9; k++)
+            settling = settling || dac_tau_up[k] > 0.0 || dac_tau_down[k] > 0.0
+                    || dac_delay_up[k] > 0.0 || dac_delay_down[k] > 0.0;
     end
 
-    // A switched channel moves its target after its delay. The next change comes a clock
-    // period later, so one pending change a channel is enough.
+    // A switched channel moves its target after the delay of its direction, and settles
+    // with that direction's time constant. The next change comes a clock period later, so
+    // one pending change a channel is enough.
     always @(dn or up) begin : schedule
         real target;
+        logic rising;
         for (int k = 0; k <= 9; k++) begin
             target = channel_step(k);
             if (target != (change_pending[k] ? change_target[k] : channel_target[k])) begin
                 advance(k, $realtime);
                 if (change_pending[k])
-                    $fatal(1, "necsar_model: channel %0d changes again within its delay of %g ns", k, dac_delay[k]);
+                    $fatal(1, "necsar_model: channel %0d changes again within its delay", k);
+                rising = target > channel_target[k];
                 change_pending[k] = 1'b1;
-                change_time[k] = $realtime + dac_delay[k];
+                change_time[k] = $realtime + (rising ? dac_delay_up[k] : dac_delay_down[k]);
                 change_target[k] = target;
+                change_tau[k] = rising ? dac_tau_up[k] : dac_tau_down[k];
             end
         end
     end
@@ -466,6 +494,9 @@ module necsar_model (
     // comparator's input charge departure from its line over the side capacitance
     always @(negedge sample) begin : hold
         real injection_p, injection_n, ktc_p, ktc_n, charge_shift;
+        // Icarus also sees sample leave X at reset, with no sample taken. That edge must
+        // draw no kT/C, or its seed would run two draws ahead of Verilator's.
+        if (!tracking) disable hold;
         track_to($realtime);
         tracking = 1'b0;
         injection_p = look_up(INJECT_P, top_p);

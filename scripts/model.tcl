@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Behavioural model benches: block runs at signoff's corner and seed, then the model
-#   tclsh scripts/model.tcl sine             model_sine: sndr_db sfdr_dbc hd2_below_hd3_db enob
-#   tclsh scripts/model.tcl sine_redundant   the same figures for the redundant frame
+#   tclsh scripts/model.tcl sine             model_sine: sndr_db sfdr_dbc hd2_below_hd3_db enob,
+#                                            and the same for the redundant frame as redundant_*
 #   tclsh scripts/model.tcl agree            model_agree: agree_lsb against the transistor convert8
 #   tclsh scripts/model.tcl fmax             fmax_default_mhz and fmax_redundant_mhz (not in CI)
 
@@ -86,34 +86,48 @@ proc model::read_weights {path} {
     return $result
 }
 
-# Rows "dac channel tau delay step" of the settling bench, as a dict of {tau delay} by
-# channel. Channels 0 to 3 take channel 4's figures: the same switch on less capacitance.
+# Rows "dac channel direction signal tau delay step" of the settling bench, as a dict of
+# {tau delay} by channel and direction, from the rows of the difference (signal diff). The
+# plates' own rows (p, n) are checked and left out. An up step raises top_p - top_n.
 proc model::read_settling {path} {
-    set measured [dict create]
+    set result [dict create]
+    set seen [dict create]
     foreach entry [lines $path] {
         lassign $entry number line
         if {[string index $line 0] eq "*"} {
             continue
         }
-        if {![regexp {^dac\s+(c8|[0-9])\s+(\S+)\s+(\S+)\s+(\S+)$} $line -> channel tau delay step]} {
-            error "$path:$number: unparsed line '$line'"
+        set where "$path:$number"
+        if {![regexp {^dac\s+(c8|[0-9])\s+(up|down)\s+(diff|p|n)\s+(\S+)\s+(\S+)\s+(\S+)$} $line -> \
+                channel direction signal tau delay step]} {
+            error "$where: unparsed line '$line'"
         }
-        set tau [line_departure::number $tau "$path:$number"]
-        set delay [line_departure::number $delay "$path:$number"]
-        line_departure::number $step "$path:$number"
-        if {$tau <= 0 || $tau > 1e-7 || $delay < -1e-9 || $delay > 1e-7} {
-            error "$path:$number: tau $tau s and delay $delay s are no settling figures"
+        set tau [line_departure::number $tau $where]
+        set delay [line_departure::number $delay $where]
+        set step [line_departure::number $step $where]
+        # The fit may put the delay below zero when the error first falls faster than its
+        # tail, but never the 1/e point ahead of the logic edge.
+        if {$tau <= 0 || $tau > 1e-7 || $delay + $tau <= 0 || $delay > 1e-7} {
+            error "$where: tau $tau s and delay $delay s are no settling figures"
         }
-        dict set measured $channel [list $tau [expr {max($delay, 0.0)}]]
+        set rises [expr {($direction eq "up") != ($signal eq "n")}]
+        if {$step == 0 || ($step > 0) != $rises} {
+            error "$where: a step of $step V is no $direction step of $signal"
+        }
+        if {[dict exists $seen $channel $direction $signal]} {
+            error "$where: a second $direction step of $signal for channel $channel"
+        }
+        dict set seen $channel $direction $signal 1
+        if {$signal eq "diff"} {
+            dict set result $channel $direction [list $tau [expr {max($delay, 0.0)}]]
+        }
     }
-    foreach channel {c8 4 5 6 7 8 9} {
-        if {![dict exists $measured $channel]} {
-            error "$path holds no step of channel $channel"
+    foreach channel {c8 0 1 2 3 4 5 6 7 8 9} {
+        foreach direction {up down} {
+            if {![dict exists $result $channel $direction]} {
+                error "$path holds no $direction step of channel $channel"
+            }
         }
-    }
-    set result [dict create c8 [dict get $measured c8]]
-    for {set channel 0} {$channel <= 9} {incr channel} {
-        dict set result $channel [dict get $measured [expr {$channel < 4 ? 4 : $channel}]]
     }
     return $result
 }
@@ -300,9 +314,12 @@ proc model::write_parameters {path figures} {
         }
     }
     for {set bit 0} {$bit <= 9} {incr bit} {
-        lassign [dict get $figures settling $bit] tau delay
-        puts $channel "dac_tau $bit $tau"
-        puts $channel "dac_delay $bit $delay"
+        lassign [dict get $figures settling $bit up] tau_up delay_up
+        lassign [dict get $figures settling $bit down] tau_down delay_down
+        puts $channel "dac_tau_up $bit $tau_up"
+        puts $channel "dac_tau_down $bit $tau_down"
+        puts $channel "dac_delay_up $bit $delay_up"
+        puts $channel "dac_delay_down $bit $delay_down"
     }
     puts $channel "preamp_tau [dict get $figures preamp_tau]"
     puts $channel "latch_delay [expr {max([dict get $figures latch_delay], 0.0)}]"
@@ -324,20 +341,27 @@ proc model::write_parameters {path figures} {
     close $channel
 }
 
-# Compiles the model with its conversion bench and runs it with plusargs
-proc model::simulate {folder arguments {log_name model.log}} {
+# The model's binary from make, refused when its sources have changed since the build
+proc model::binary {} {
     variable root
-    variable compiled
-    set image [file join $folder convert_tb.vvp]
-    if {![info exists compiled] || $compiled ne $image} {
-        exec iverilog -g2012 -o $image \
-            [file join $root model convert_tb.sv] \
-            [file join $root model necsar_model.sv] \
-            [file join $root rtl sar_logic.sv] 2>@1
-        set compiled $image
+    set built [file join $root build model]
+    set binary [file join $built convert_tb]
+    if {![file executable $binary]} {
+        error "no model binary $binary, run make model"
     }
+    foreach source {model/convert_tb.sv model/necsar_model.sv rtl/sar_logic.sv} {
+        set copy [file join $built sources [file tail $source]]
+        if {![file readable $copy] || [blocks::slurp $copy] ne [blocks::slurp [file join $root $source]]} {
+            error "$binary was built from another $source, run make model"
+        }
+    }
+    return $binary
+}
+
+# Runs the model's conversion bench with plusargs
+proc model::simulate {folder arguments {log_name model.log}} {
     set log [file join $folder $log_name]
-    if {[catch {exec vvp -n $image +parameters=[file join $folder parameters.txt] {*}$arguments >& $log} message]} {
+    if {[catch {exec [binary] +parameters=[file join $folder parameters.txt] {*}$arguments >& $log} message]} {
         error "the model failed: $message, see $log"
     }
     foreach line [split [blocks::slurp $log] \n] {
@@ -372,7 +396,8 @@ proc model::worst_difference {first second} {
     return $worst
 }
 
-proc model::sine {folder figures {frame default}} {
+# Both frames from the same parameters, the redundant frame's figures named redundant_*
+proc model::sine {folder figures} {
     variable points
     variable cycles
     variable backoff_db
@@ -380,23 +405,21 @@ proc model::sine {folder figures {frame default}} {
     set weights [dict get $figures weights]
     set attenuation [expr {([dict get $weights attenuation_p] + [dict get $weights attenuation_n]) / 2.0}]
     set amplitude [expr {$vref_span * $attenuation * pow(10.0, -$backoff_db / 20.0)}]
-    set codes [file join $folder codes.txt]
-    set arguments [list +points=$points +cycles=$cycles +amplitude=$amplitude +codes=$codes]
-    if {$frame eq "redundant"} {
-        lappend arguments +redundant
-    }
-    simulate $folder $arguments
-    set result [spectrum::measure $codes $points $cycles]
     puts [format "attenuation = %.5f" $attenuation]
     puts [format "amplitude_v = %.5f" $amplitude]
-    foreach name {sndr_db sfdr_dbc hd2_dbc hd3_dbc enob} {
-        puts [format "%s = %.3f" $name [dict get $result $name]]
+    foreach frame {default redundant} prefix {"" redundant_} {
+        set codes [file join $folder codes_$frame.txt]
+        set arguments [list +points=$points +cycles=$cycles +amplitude=$amplitude +codes=$codes]
+        if {$frame eq "redundant"} {
+            lappend arguments +redundant
+        }
+        simulate $folder $arguments model_$frame.log
+        set result [spectrum::measure $codes $points $cycles]
+        foreach name {sndr_db sfdr_dbc hd2_dbc hd3_dbc enob} {
+            puts [format "%s%s = %.3f" $prefix $name [dict get $result $name]]
+        }
+        puts [format "%shd2_below_hd3_db = %.3f" $prefix [expr {[dict get $result hd3_dbc] - [dict get $result hd2_dbc]}]]
     }
-    puts [format "hd2_below_hd3_db = %.3f" [expr {[dict get $result hd3_dbc] - [dict get $result hd2_dbc]}]]
-}
-
-proc model::sine_redundant {folder figures} {
-    sine $folder $figures redundant
 }
 
 # Levels of the fmax search in volts: each threshold's neighbours, each after a prelude
@@ -469,8 +492,8 @@ proc model::agree {folder figures} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set mode [lindex $argv 0]
-    if {$mode ni {sine sine_redundant agree fmax} || [llength $argv] != 1} {
-        model::fail "usage: model.tcl sine|sine_redundant|agree|fmax"
+    if {$mode ni {sine agree fmax} || [llength $argv] != 1} {
+        model::fail "usage: model.tcl sine|agree|fmax"
     }
     if {[catch {
         set folder [file normalize [model::environment SIGNOFF_DIR]]
@@ -481,9 +504,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts [format "preamp_tau_ns = %.3f" [expr {[dict get $figures preamp_tau] * 1e9}]]
         puts [format "latch_delay_ns = %.3f" [expr {[dict get $figures latch_delay] * 1e9}]]
         foreach channel {c8 8 9 4} {
-            lassign [dict get $figures settling $channel] tau delay
-            puts [format "dac_tau_%s_ns = %.3f" $channel [expr {$tau * 1e9}]]
-            puts [format "dac_delay_%s_ns = %.3f" $channel [expr {$delay * 1e9}]]
+            foreach direction {up down} {
+                lassign [dict get $figures settling $channel $direction] tau delay
+                puts [format "dac_tau_%s_%s_ns = %.3f" $channel $direction [expr {$tau * 1e9}]]
+                puts [format "dac_delay_%s_%s_ns = %.3f" $channel $direction [expr {$delay * 1e9}]]
+            }
         }
         model::$mode $folder $figures
     } message]} {

@@ -124,7 +124,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set out [file join build plots]
         set command [list signoff sim signoff/necsar.toml model_sine --corner tt --samples 0 --out [file join $out model_sine]]
         plots::run $command
-        plots::spectrum [file join $out model_sine spec model_sine tt codes.txt] doc/model_spectrum.png \
+        plots::spectrum [file join $out model_sine spec model_sine tt codes_default.txt] doc/model_spectrum.png \
             "necsar behavioural model at tt, $model::points codes, $model::cycles cycles\n[join $command]" \
             $model::points $model::cycles
 

@@ -55,8 +55,7 @@ set parameters [file join $model_out spec model_sine $corner parameters.txt]
 # The transistor deck's frame j samples at edge 2 of its frame j + 1, 16.5 + 12 j clock
 # periods from the start of its sine, and the model bench's code j at 30.5 + 12 j.
 set delay_ns [expr {14 * 1e9 / 12e6}]
-set image [file join $out model convert_tb.vvp]
-exec iverilog -g2012 -o $image model/convert_tb.sv model/necsar_model.sv rtl/sar_logic.sv 2>@1
+set image [model::binary]
 set transistor_codes {}
 foreach row [rows::read $path "frame and code"] {
     lappend transistor_codes [lindex $row 2]
@@ -74,7 +73,7 @@ foreach {label noise} {"model" 1 "model without noise" 0} {
     puts -nonewline $channel $text
     close $channel
     set codes [file join $out model codes_$noise.txt]
-    exec vvp -n $image +parameters=$file +points=64 +cycles=7 +amplitude=0.698 +delay=$delay_ns +codes=$codes
+    exec $image +parameters=$file +points=64 +cycles=7 +amplitude=0.698 +delay=$delay_ns +codes=$codes
     set model_figures [spectrum::measure $codes 64 7]
     set differing 0
     set worst 0

@@ -10,10 +10,8 @@ source [file join $root scripts model.tcl]
 set cases [file join $root tests cases]
 set lsb [expr {1.6 / 1024}]
 
-# model, compiled once
-set image [file join $scratch convert_tb.vvp]
-exec iverilog -g2012 -o $image [file join $root model convert_tb.sv] \
-    [file join $root model necsar_model.sv] [file join $root rtl sar_logic.sv] 2>@1
+# model, as make built it
+set image [model::binary]
 
 # units of each channel's half: C_0 to C_7, C_8m and C_r
 set channel_units {1 2 4 8 16 32 64 128 240 16}
@@ -35,7 +33,7 @@ proc convert {levels parameters args} {
     set level_path [makeFile [join $levels \n] levels.txt]
     set code_path [file join $::scratch codes.txt]
     file delete $code_path
-    exec vvp -n $::image +parameters=$parameter_path +levels=$level_path +codes=$code_path {*}$args
+    exec $::image +parameters=$parameter_path +levels=$level_path +codes=$code_path {*}$args
     return [model::read_codes $code_path]
 }
 
@@ -69,7 +67,7 @@ test no-parameter-file {with no parameter file the model is the ideal converter}
     set level_path [makeFile [join [above {3 256 511 512 767 1020}] \n] levels.txt]
     set code_path [file join $::scratch codes.txt]
     file delete $code_path
-    exec vvp -n $::image +levels=$level_path +codes=$code_path +clock_hz=40e6
+    exec $::image +levels=$level_path +codes=$code_path +clock_hz=40e6
     model::read_codes $code_path
 } {3 256 511 512 767 1020}
 
@@ -233,28 +231,86 @@ test weights-garbled {a weights file with a word for a number fails} {
     catch {model::read_weights [makeFile $text weights.txt]}
 } 1
 
-# settling rows of the cdac_settle bench
-test settling-read {each channel's tau and delay, channels 0 to 3 from channel 4} {
-    set settling [model::read_settling [file join $cases model_settle_known.txt]]
-    list [dict get $settling 8] [dict get $settling 9] [dict get $settling 2] [dict get $settling c8] \
-        [lindex [dict get $settling 7] 1]
-} {{6.2235e-10 4.1515e-10} {2.665e-10 4.985e-10} {2.68067e-10 4.83833e-10} {5.89917e-10 4.01083e-10} 0.0}
+# settling rows of the cdac_settle bench, a tt run
+proc settle_text {args} {
+    string map $args [blocks::slurp [file join $::cases model_settle_known.txt]]
+}
 
-test settling-missing-channel {a settling file without C_r's step fails} {
+proc settle_error {text} {
+    catch {model::read_settling [makeFile $text settle.txt]} message
+    return $message
+}
+
+# The plates' rows differ from the difference's (c8 up: p 0.773 ns, n 1.028 ns), and a
+# negative delay is taken as none.
+test settling-read {each channel's tau and delay in both directions, from the difference} {
+    set settling [model::read_settling [file join $cases model_settle_known.txt]]
+    list [dict get $settling 7 up] [dict get $settling 7 down] [dict get $settling c8 up] \
+        [dict get $settling 4 down] [dict get $settling 0 down] [lsort [dict keys $settling]]
+} {{1.13064e-9 0.0} {8.9454e-10 3.6016e-10} {5.899e-10 4.032e-10} {8.753e-10 0.0}\
+ {4.332e-10 3.314e-10} {0 1 2 3 4 5 6 7 8 9 c8}}
+
+test settling-missing-direction {a settling file without C_7's falling difference fails} {
+    list [catch {model::read_settling [file join $cases model_settle_no_down.txt]} message] \
+        [string match "*holds no down step of channel 7" $message]
+} {1 1}
+
+test settling-missing-channel {a settling file without C_r fails} {
     list [catch {model::read_settling [file join $cases model_settle_no_c_r.txt]} message] \
-        [string match "*holds no step of channel 9" $message]
+        [string match "*holds no up step of channel 9" $message]
 } {1 1}
 
 test settling-garbled {a settling file with a garbled number fails} {
     list [catch {model::read_settling [file join $cases model_settle_garbled.txt]} message] \
-        [string match "*1.1l657E-09*not a number" $message]
+        [string match "*1.0o805E-09*not a number" $message]
 } {1 1}
 
-test settling-negative-tau {a tau that is not positive fails} {
-    set text [string map {"dac 5 1.0906E-09" "dac 5 -1.0906E-09"} \
-        [blocks::slurp [file join $cases model_settle_known.txt]]]
-    catch {model::read_settling [makeFile $text settle.txt]}
+test settling-old-rows {a row without direction and signal fails} {
+    string match "*unparsed line*" [settle_error "[settle_text]\ndac 5 1.0906E-09 3.414E-10 0.0492196"]
 } 1
+
+test settling-negative-tau {a tau that is not positive fails} {
+    string match "*no settling figures" [settle_error [settle_text "dac 5 up diff 1.09028E-09" "dac 5 up diff -1.09028E-09"]]
+} 1
+
+test settling-early {a 1/e point ahead of the logic edge fails} {
+    string match "*no settling figures" [settle_error [settle_text "-4.9135E-10 -0.0123049" "-9.5E-10 -0.0123049"]]
+} 1
+
+# a swapped sign on the difference of a down step, and on N of an up step
+test settling-sign {a step against its direction fails} {
+    list [string match "*no down step of diff" [settle_error [settle_text "3.6016E-10 -0.196875" "3.6016E-10 0.196875"]]] \
+        [string match "*no up step of n" [settle_error [settle_text "-2.7162E-10 -0.0984381" "-2.7162E-10 0.0984381"]]]
+} {1 1}
+
+test settling-twice {a second row of the same step fails} {
+    string match "*second up step of diff for channel 7" \
+        [settle_error "[settle_text]\ndac 7 up diff 1.13064E-09 -1.934E-11 0.196877"]
+} 1
+
+# The parameter file takes the difference's figures, channel by channel and direction.
+test settling-parameters {the parameter file carries each direction's tau and delay} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    array set ::env {SIGNOFF_VREFP 1.3 SIGNOFF_VREFN 0.5 SIGNOFF_RSRC 100 SIGNOFF_TEMP 27}
+} -body {
+    set weights [dict create ctop_p_ff 80 ctop_n_ff 80]
+    foreach name {w_pa w_pb w_na w_nb} {
+        for {set bit 0} {$bit <= 9} {incr bit} {
+            dict set weights $name $bit [expr {[lindex $channel_units $bit] / 1024.0}]
+        }
+    }
+    set figures [dict create weights $weights offset_mv 0 noise_uv 0 preamp_tau 1e-9 latch_delay 2e-10 \
+        ron {} track {} inject {} charge_inputs {} charge_departures {} \
+        settling [model::read_settling [file join $cases model_settle_known.txt]]]
+    set path [file join $scratch parameters.txt]
+    model::write_parameters $path $figures
+    set lines [split [blocks::slurp $path] \n]
+    list [lsearch -all -inline -regexp $lines {^dac_\w+ 7 }] [llength [lsearch -all -regexp $lines {^dac_}]]
+} -cleanup {
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+} -result {{{dac_tau_up 7 1.13064e-9} {dac_tau_down 7 8.9454e-10} {dac_delay_up 7 0.0}\
+ {dac_delay_down 7 3.6016e-10}} 40}
 
 # Settling: C_8 (channels 8 and 9) of tau = 41.667 ns / ln 64 leaves 256/64 = 4 LSB of its
 # step at decision 2, so the threshold of 256 acts as 252. An input 2.75 LSB below it
@@ -262,8 +318,13 @@ test settling-negative-tau {a tau that is not positive fails} {
 # residue moves one of the two.
 set tau_4lsb [expr {41.6667e-9 / log(64.0)}]
 
+# a settling figure for both directions of a channel
+proc both {name channel value} {
+    return [list "${name}_up $channel $value" "${name}_down $channel $value"]
+}
+
 test settle-residue {an unsettled MSB leaves a residue of 4 LSB at decision 2} {
-    convert [levels {251.25 253.25}] [ideal_parameters "dac_tau 8 $tau_4lsb" "dac_tau 9 $tau_4lsb"]
+    convert [levels {251.25 253.25}] [ideal_parameters {*}[both dac_tau 8 $tau_4lsb] {*}[both dac_tau 9 $tau_4lsb]]
 } {763 768}
 
 test settle-preamp {the preamp's pole alone leaves the same residue} {
@@ -273,29 +334,50 @@ test settle-preamp {the preamp's pole alone leaves the same residue} {
 # In series, equal poles leave (1 + t/tau) e^(-t/tau), 20.6 LSB, and a preamp pole of half
 # the DAC's leaves (tau e^(-t/tau) - tau_p e^(-t/tau_p)) / (tau - tau_p), 7.9 LSB.
 test settle-series-equal {equal DAC and preamp poles in series} {
-    convert [levels {234.25 236.25}] [ideal_parameters "dac_tau 8 $tau_4lsb" "dac_tau 9 $tau_4lsb" \
+    convert [levels {234.25 236.25}] [ideal_parameters {*}[both dac_tau 8 $tau_4lsb] {*}[both dac_tau 9 $tau_4lsb] \
         "preamp_tau $tau_4lsb"]
 } {746 768}
 
 test settle-series {a preamp pole of half the DAC's in series} {
-    convert [levels {247.25 249.25}] [ideal_parameters "dac_tau 8 $tau_4lsb" "dac_tau 9 $tau_4lsb" \
+    convert [levels {247.25 249.25}] [ideal_parameters {*}[both dac_tau 8 $tau_4lsb] {*}[both dac_tau 9 $tau_4lsb] \
         "preamp_tau [expr {$tau_4lsb / 2}]"]
 } {759 768}
 
 # 8 ns of DAC delay and 2 ns of latch delay leave 35.67 ns, so 7.3 LSB.
 test settle-delays {the DAC's delay shortens the window and the latch's lengthens it} {
-    convert [levels {248.25 249.25}] [ideal_parameters "dac_tau 8 $tau_4lsb" "dac_tau 9 $tau_4lsb" \
-        "dac_delay 8 8e-9" "dac_delay 9 8e-9" "latch_delay 2e-9"]
+    convert [levels {248.25 249.25}] [ideal_parameters {*}[both dac_tau 8 $tau_4lsb] {*}[both dac_tau 9 $tau_4lsb] \
+        {*}[both dac_delay 8 8e-9] {*}[both dac_delay 9 8e-9] "latch_delay 2e-9"]
 } {760 768}
+
+# Decision 1 of these inputs is 1, so C_8 steps the differential down, and only the
+# falling direction's figures act on decision 2.
+test settle-direction-down {the MSB's falling step takes the down figures} {
+    list [convert [levels {251.25 253.25}] [ideal_parameters "dac_tau_down 8 $tau_4lsb" "dac_tau_down 9 $tau_4lsb"]] \
+        [convert [levels {251.25 253.25}] [ideal_parameters "dac_tau_up 8 $tau_4lsb" "dac_tau_up 9 $tau_4lsb"]]
+} {{763 768} {763 765}}
+
+# Below mid-scale decision 1 is 0, so C_8 steps up and the rising figures act: the
+# threshold of -256 acts as -252, and -253.25 takes b2 = 0 and the code 255.
+test settle-direction-up {the MSB's rising step takes the up figures} {
+    list [convert [levels {-251.25 -253.25}] [ideal_parameters "dac_tau_up 8 $tau_4lsb" "dac_tau_up 9 $tau_4lsb"]] \
+        [convert [levels {-251.25 -253.25}] [ideal_parameters "dac_tau_down 8 $tau_4lsb" "dac_tau_down 9 $tau_4lsb"]]
+} {{260 255} {260 258}}
+
+test settle-direction-delay {the delay of the step's own direction shortens the window} {
+    list [convert [levels {248.25 249.25}] [ideal_parameters {*}[both dac_tau 8 $tau_4lsb] \
+        {*}[both dac_tau 9 $tau_4lsb] "dac_delay_down 8 8e-9" "dac_delay_down 9 8e-9" "latch_delay 2e-9"]] \
+        [convert [levels {248.25 249.25}] [ideal_parameters {*}[both dac_tau 8 $tau_4lsb] \
+        {*}[both dac_tau 9 $tau_4lsb] "dac_delay_up 8 8e-9" "dac_delay_up 9 8e-9" "latch_delay 2e-9"]]
+} {{760 768} {760 761}}
 
 # At 24 MHz the same tau leaves 256/8 = 32 LSB.
 test settle-clock {a faster clock leaves a larger residue} {
-    set parameters [ideal_parameters "dac_tau 8 $tau_4lsb" "dac_tau 9 $tau_4lsb"]
+    set parameters [ideal_parameters {*}[both dac_tau 8 $tau_4lsb] {*}[both dac_tau 9 $tau_4lsb]]
     list [convert [levels {230.25}] $parameters] [convert [levels {230.25}] $parameters +clock_hz=24e6]
 } {742 768}
 
 test settle-bad-channel {a settling line of a channel that does not exist stops the model} {
-    list [catch {convert {0} [ideal_parameters "dac_tau 10 1e-9"]} message] \
+    list [catch {convert {0} [ideal_parameters "dac_tau_up 10 1e-9"]} message] \
         [string match "*bad settling line*" $message]
 } {1 1}
 
@@ -303,6 +385,60 @@ test settle-no-value {a settling figure without its value stops the model} {
     list [catch {convert {0} [ideal_parameters "preamp_tau"]} message] \
         [string match "*no value after preamp_tau*" $message]
 } {1 1}
+
+# Noise. Decision 1 alone sets whether a code reaches 512, so of N conversions of 0 V the
+# count at or above 512 is binomial with p = Q(offset / sigma), Q the normal upper tail.
+proc upper_tail {z} {
+    # Abramowitz and Stegun 7.1.26 for erfc, within 1.5e-7
+    set x [expr {abs($z) / sqrt(2.0)}]
+    set t [expr {1.0 / (1.0 + 0.3275911 * $x)}]
+    set poly [expr {$t * (0.254829592 + $t * (-0.284496736 + $t * (1.421413741 + $t * (-1.453152027 + $t * 1.061405429))))}]
+    set half_erfc [expr {0.5 * $poly * exp(-$x * $x)}]
+    return [expr {$z >= 0 ? $half_erfc : 1.0 - $half_erfc}]
+}
+
+# codes at or above 512, against the binomial mean, in standard deviations of the count
+proc split_sigmas {codes p} {
+    set count 0
+    foreach code $codes {
+        incr count [expr {$code >= 512}]
+    }
+    set n [llength $codes]
+    return [expr {($count - $n * $p) / sqrt($n * $p * (1.0 - $p))}]
+}
+
+set conversions 2048
+set zero_levels [lrepeat $conversions 0.0]
+
+test noise-split {comparator noise splits 0 V as Q(offset / noise_rms) predicts} {
+    set codes [convert $zero_levels [ideal_parameters "noise_rms 1e-3" "offset 0.5e-3" "seed 3"]]
+    expr {abs([split_sigmas $codes [upper_tail 0.5]]) < 4.0}
+} 1
+
+test noise-split-scale {twice the noise or the opposite offset is far outside the spread} {
+    set codes [convert $zero_levels [ideal_parameters "noise_rms 1e-3" "offset 0.5e-3" "seed 3"]]
+    list [expr {abs([split_sigmas $codes [upper_tail 0.25]]) > 4.0}] \
+        [expr {abs([split_sigmas $codes [upper_tail -0.5]]) > 4.0}]
+} {1 1}
+
+test noise-off {with noise_rms at 0 every conversion gives the same code} {
+    llength [lsort -unique [convert $zero_levels [ideal_parameters "noise_rms 0" "offset 0.5e-3"]]]
+} 1
+
+# kT/C alone, on 1 fF plates at 27 C: each side draws sqrt(kT/C) = 2.036 mV, so the
+# differential sample sqrt(2 kT/C) = 2.879 mV against an offset of 2 mV.
+test ktc-split {the plates' kT/C splits 0 V as sqrt(2 kT / C) predicts} {
+    set sigma [expr {sqrt(2.0 * 1.380649e-23 * 300.15 / 1e-15)}]
+    set codes [convert $zero_levels [ideal_parameters "ktc_scale 1" "temperature 27" "c_top_p 1e-15" \
+        "c_top_n 1e-15" "offset 2e-3" "seed 5"]]
+    list [format %.3f [expr {$sigma * 1e3}]] [expr {abs([split_sigmas $codes [upper_tail [expr {2e-3 / $sigma}]]]) < 4.0}] \
+        [expr {abs([split_sigmas $codes [upper_tail [expr {2e-3 * sqrt(2.0) / $sigma}]]]) > 4.0}] \
+        [expr {abs([split_sigmas $codes [upper_tail [expr {2e-3 / sqrt(2.0) / $sigma}]]]) > 4.0}]
+} {2.879 1 1 1}
+
+test upper-tail-known {Q(0) is a half, Q(1) 0.1587, Q(-2) 0.9772} {
+    list [format %.4f [upper_tail 0]] [format %.4f [upper_tail 1]] [format %.4f [upper_tail -2]]
+} {0.5000 0.1587 0.9772}
 
 # fmax search
 test fmax-levels {each level after a prelude at the other end, both sides of each threshold} {

@@ -1,0 +1,131 @@
+#!/usr/bin/env tclsh
+# Seconds of every simulation in a signoff build folder, as a table by bench and corner
+#   tclsh scripts/cpu_table.tcl [BUILD_SIGNOFF_FOLDER]   (default build/signoff)
+# A run's seconds run from its command line's file (*.cmd, written as the run starts) to
+# the last of its logs. Every run is one thread, so this wall time bounds its CPU time.
+
+namespace eval cpu_table {}
+
+# Run folders below a configuration's spec folder (spec/BENCH/RUN), as {bench run path}
+proc cpu_table::runs {spec} {
+    set result {}
+    foreach bench_path [lsort [glob -nocomplain -types d -directory $spec *]] {
+        foreach run_path [lsort [glob -nocomplain -types d -directory $bench_path *]] {
+            lappend result [list [file tail $bench_path] [file tail $run_path] $run_path]
+        }
+    }
+    return $result
+}
+
+# Seconds of one run folder: its first command file to its last log
+proc cpu_table::seconds {folder} {
+    set commands [glob -nocomplain -types f -directory $folder *.cmd]
+    if {[llength $commands] == 0} {
+        error "$folder holds no command file"
+    }
+    set start [lindex [lsort -integer [lmap path $commands {file mtime $path}]] 0]
+    set logs {}
+    foreach command $commands {
+        set log [file rootname $command]
+        if {![file exists $log]} {
+            error "$folder holds [file tail $command] but no [file tail $log]"
+        }
+        lappend logs [file mtime $log]
+    }
+    set end [lindex [lsort -integer $logs] end]
+    return [expr {$end - $start}]
+}
+
+# The corner of a run folder's name: tt_sample_3 counts under tt
+proc cpu_table::corner {run} {
+    regsub {_sample_\d+$} $run {} corner
+    return $corner
+}
+
+# Dict: configuration and fault (- for the spec check), bench, corner -> {seconds runs}
+proc cpu_table::collect {root} {
+    set totals [dict create]
+    set found 0
+    foreach configuration [lsort [glob -nocomplain -types d -directory $root *]] {
+        set name [file tail $configuration]
+        set places [list - [file join $configuration spec]]
+        foreach fault [lsort [glob -nocomplain -types d -directory [file join $configuration faults] *]] {
+            lappend places [file tail $fault] [file join $fault run spec]
+        }
+        foreach {fault spec} $places {
+            foreach entry [runs $spec] {
+                lassign $entry bench run path
+                set key [list $name $fault $bench [corner $run]]
+                set seconds [seconds $path]
+                if {[dict exists $totals $key]} {
+                    lassign [dict get $totals $key] sum count
+                    dict set totals $key [list [expr {$sum + $seconds}] [incr count]]
+                } else {
+                    dict set totals $key [list $seconds 1]
+                }
+                incr found
+            }
+        }
+    }
+    if {$found == 0} {
+        error "no run folder below $root"
+    }
+    return $totals
+}
+
+# Markdown rows, one per configuration, fault and bench, with the corners as columns
+proc cpu_table::table {totals} {
+    set corners {}
+    foreach key [dict keys $totals] {
+        set corner [lindex $key 3]
+        if {$corner ni $corners} {
+            lappend corners $corner
+        }
+    }
+    set order {tt ss_cold ff_hot}
+    set corners [concat [lmap corner $order {expr {$corner in $corners ? $corner : [continue]}}] \
+        [lsort [lmap corner $corners {expr {$corner in $order ? [continue] : $corner}}]]]
+    set rows {}
+    set header "| Configuration | Check | Bench | [join $corners { | }] | Total |"
+    lappend rows $header "|[string repeat ---| [expr {[llength $corners] + 4}]]"
+    set groups [lsort -unique [lmap key [dict keys $totals] {lrange $key 0 2}]]
+    set grand 0
+    foreach group $groups {
+        lassign $group name fault bench
+        set cells {}
+        set sum 0
+        foreach corner $corners {
+            set key [concat $group [list $corner]]
+            if {[dict exists $totals $key]} {
+                lassign [dict get $totals $key] seconds count
+                lappend cells [expr {$count > 1 ? "$seconds ($count runs)" : $seconds}]
+                incr sum $seconds
+            } else {
+                lappend cells ""
+            }
+        }
+        incr grand $sum
+        set check [expr {$fault eq "-" ? "spec" : "fault $fault"}]
+        lappend rows "| $name | $check | $bench | [join $cells { | }] | $sum |"
+    }
+    lappend rows "| all | | | [string repeat {| } [llength $corners]]$grand |"
+    return [join $rows \n]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set root [expr {[llength $argv] == 1 ? [lindex $argv 0] : "build/signoff"}]
+    if {[llength $argv] > 1 || ![file isdirectory $root]} {
+        puts stderr "cpu_table: usage: cpu_table.tcl \[BUILD_SIGNOFF_FOLDER\], and the folder must exist"
+        exit 1
+    }
+    if {[catch {
+        set table [cpu_table::table [cpu_table::collect $root]]
+        puts "Generated by scripts/cpu_table.tcl from [file normalize $root]: seconds of each run,\
+            from its command file to its last log, summed over the runs of each corner."
+        puts ""
+        puts $table
+    } message]} {
+        puts stderr "cpu_table: $message"
+        exit 1
+    }
+}

@@ -19,7 +19,7 @@ The comparator core is drawn in Magic and every bench that holds it simulates it
 | Parameter | ss_cold | tt | ff_hot | Limit | Source | Run |
 |---|---|---|---|---|---|---|
 | SNDR, -1 dBFS near 100 kHz at 1 MS/s (dB) | 60.70 | 60.57 | 60.47 | ≥ 56 | model | CI, model_sine |
-| SNDR in the redundant frame, as above (dB) | 60.71 | 60.54 | 60.45 | ≥ 56 (own row) | model | CI, model_sine_redundant |
+| SNDR in the redundant frame, as above (dB) | 60.71 | 60.54 | 60.45 | ≥ 56 (own row) | model | CI, model_sine |
 | SFDR with mismatch, worst of five seeds at tt (dBc) | | 72.7 | | ≥ 66 (stretch) | model | CI, model_sine |
 | HD2 below HD3 with mismatch, worst of five seeds at tt (dB) | | 18.9 | | ≥ 15 (stretch) | model | CI, model_sine |
 | Model codes against transistor codes, eight inputs (LSB) | 0 | 0 | 1 | ≤ 1 | model, extracted comparator | CI, model_agree |

@@ -87,7 +87,7 @@ Min and max are over the three corners and typ is tt, except for the two stretch
 | Parameter | Min | Typ | Max | Limit | Source | Run |
 |---|---|---|---|---|---|---|
 | SNDR, -1 dBFS near 100 kHz at 1 MS/s (dB) | 60.47 | 60.57 | 60.70 | ≥ 56 | model | CI, model_sine |
-| SNDR in the redundant frame, as above (dB) | 60.45 | 60.54 | 60.71 | ≥ 56 (own row) | model | CI, model_sine_redundant |
+| SNDR in the redundant frame, as above (dB) | 60.45 | 60.54 | 60.71 | ≥ 56 (own row) | model | CI, model_sine |
 | ENOB (bits) | 9.75 | 9.77 | 9.79 | | model | CI, model_sine |
 | SFDR with mismatch, five seeds at tt (dBc) | 72.7 | 75.2 | 79.0 | ≥ 66 (stretch) | model | CI, model_sine |
 | HD2 below HD3 with mismatch, five seeds at tt (dB) | 18.9 | 24.7 | 27.4 | ≥ 15 (stretch) | model | CI, model_sine |

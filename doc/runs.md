@@ -279,7 +279,7 @@ The run was made first on the schematic with the first gate, then again (`make f
 
 ## Behavioural model
 
-model_sine and model_agree are command benches (scripts/model.tcl). Each run first simulates its blocks at its own corner and seed through signoff's header and netlist, each in a folder of its own (blocks/): benches/cdac_weights.sp for the 40 half weights (ten channels a half since C_8 was split into C_8m and C_r; 36 before), the attenuation and the plate capacitance, tgate_ron for the on-resistance at 33 levels, tgate_inject for each side's injection at nine levels, offset for the comparator offset by bisection, noise for the .noise estimate, input_charge for the comparator's charge departure, and, since the redundant frame, cdac_settle for each channel's settling, preamp_pole for the preamp's own pole and tgate_track for the gate's tracking in its first 30 ns (doc/notes/model-redundant.md). It writes parameters.txt from them and runs model/necsar_model.sv in Icarus. The comparator in every block run is the extracted core. The figures below are `signoff sim` runs with nominal devices, from a scratch configuration that includes signoff/necsar.toml and the same bench entries. They were made before the redundant frame. With the settling and the tracking start added, model_sine at tt reads 60.57 dB of SNDR and 77.2 dBc of SFDR, model_agree at tt still gives agree_lsb 0 with the transistors' codes 53 184 315 446 577 707 838 969, and a model_sine run takes about 4 CPU minutes instead of 140 s, because the first 32 ns of each sample phase are integrated in 0.5 ns steps. The CI run below has the figures of every corner.
+model_sine and model_agree are command benches (scripts/model.tcl). Each run first simulates its blocks at its own corner and seed through signoff's header and netlist, each in a folder of its own (blocks/): benches/cdac_weights.sp for the 40 half weights (ten channels a half since C_8 was split into C_8m and C_r; 36 before), the attenuation and the plate capacitance, tgate_ron for the on-resistance at 33 levels, tgate_inject for each side's injection at nine levels, offset for the comparator offset by bisection, noise for the .noise estimate, input_charge for the comparator's charge departure, and, since the redundant frame, cdac_settle for each channel's settling, preamp_pole for the preamp's own pole and tgate_track for the gate's tracking in its first 30 ns (doc/notes/model-redundant.md). It writes parameters.txt from them and runs model/necsar_model.sv, in Icarus until the section on simulation cost below and under Verilator since. The comparator in every block run is the extracted core. The figures below are `signoff sim` runs with nominal devices, from a scratch configuration that includes signoff/necsar.toml and the same bench entries. They were made before the redundant frame. With the settling and the tracking start added, model_sine at tt reads 60.57 dB of SNDR and 77.2 dBc of SFDR, model_agree at tt still gives agree_lsb 0 with the transistors' codes 53 184 315 446 577 707 838 969, and a model_sine run takes about 4 CPU minutes instead of 140 s, because the first 32 ns of each sample phase are integrated in 0.5 ns steps. The CI run below has the figures of every corner.
 
 | Block figure | ss_cold | tt | ff_hot |
 |---|---|---|---|
@@ -386,3 +386,39 @@ With the redundant frame, CI on a clean clone with an empty HOME took 26 minutes
 | 3 | 0.66 | 60.40 | 72.73 | -100.15 | -72.73 | 27.42 |
 | 4 | -0.02 | 60.33 | 74.64 | -101.28 | -74.64 | 26.65 |
 | 5 | 5.84 | 60.42 | 76.85 | -101.58 | -76.85 | 24.73 |
+
+## Simulation cost
+
+### The model under Verilator
+
+`make model` builds model/necsar_model.sv with its conversion bench and rtl/sar_logic.sv by Verilator 5.046 into build/model/convert_tb, once, as `make cosim` builds the d_cosim library. model_sine, model_agree, the fmax model and the model's unit tests run that binary, and scripts/model.tcl refuses it when a source has changed since the build. Icarus stays for the reset test, the logic bench and this comparison. model_sine now converts both frames from one set of block runs and prints the redundant frame's figures as redundant_*, so model_sine_redundant and its block runs are gone.
+
+The first Verilator build drew the same value from `$dist_normal` every time, and a second difference came from Icarus drawing the plates' kT/C on the reset edge of sample (doc/notes/model-verilator-seed.md). With both mended, `tclsh scripts/model_compare.tcl OUT FOLDER... --seeds FOLDER...` ran the two simulators on the parameter files of `signoff sim signoff/necsar.toml model_sine --corner tt,ss_cold,ff_hot --out /tmp/work_model/sine_all` (nominal devices at each corner, and the five mismatch samples at tt). Each corner was compared code for code with the noise off, on a sweep of 512 DC levels over ±0.8 V and on the 16384-code sine, in both frames, and on the sine's figures with the noise on. Each tt seed was compared on the default frame's sine with the noise on. The sine's amplitude is model_sine's as printed (five decimals), so these figures differ from model_sine's own in the second decimal. Every code agreed, with the noise on as well as off.
+
+| Parameters | Frame | Noise | Input | Codes differing | SNDR (dB), Icarus / Verilator | HD3 (dBc) | SFDR (dBc) | HD2 (dBc), not compared | CPU s, Icarus | CPU s, Verilator |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | default | off | DC sweep | 0 of 512 | | | | | 3.6 | 0.04 |
+| tt | default | off | sine | 0 of 16384 | | | | | 194.1 | 1.19 |
+| tt | default | on | sine | 0 of 16384 | 60.56 / 60.56 | -77.16 / -77.16 | 77.16 / 77.16 | -103.64 / -103.64 | 178.9 | 1.14 |
+| tt | redundant | off | DC sweep | 0 of 512 | | | | | 2.9 | 0.02 |
+| tt | redundant | off | sine | 0 of 16384 | | | | | 151.3 | 1.04 |
+| tt | redundant | on | sine | 0 of 16384 | 60.55 / 60.55 | -76.39 / -76.39 | 76.39 / 76.39 | -99.09 / -99.09 | 140.7 | 0.95 |
+| ss_cold | default | off | DC sweep | 0 of 512 | | | | | 3.6 | 0.04 |
+| ss_cold | default | off | sine | 0 of 16384 | | | | | 194.0 | 1.05 |
+| ss_cold | default | on | sine | 0 of 16384 | 60.69 / 60.69 | -87.56 / -87.56 | 82.26 / 82.26 | -93.07 / -93.07 | 193.0 | 1.13 |
+| ss_cold | redundant | off | DC sweep | 0 of 512 | | | | | 3.2 | 0.05 |
+| ss_cold | redundant | off | sine | 0 of 16384 | | | | | 156.5 | 1.55 |
+| ss_cold | redundant | on | sine | 0 of 16384 | 60.71 / 60.71 | -86.04 / -86.04 | 81.97 / 81.97 | -96.04 / -96.04 | 140.6 | 1.08 |
+| ff_hot | default | off | DC sweep | 0 of 512 | | | | | 3.5 | 0.04 |
+| ff_hot | default | off | sine | 0 of 16384 | | | | | 186.8 | 1.01 |
+| ff_hot | default | on | sine | 0 of 16384 | 60.49 / 60.49 | -86.24 / -86.24 | 84.64 / 84.64 | -101.70 / -101.70 | 192.3 | 1.03 |
+| ff_hot | redundant | off | DC sweep | 0 of 512 | | | | | 3.6 | 0.03 |
+| ff_hot | redundant | off | sine | 0 of 16384 | | | | | 151.9 | 1.12 |
+| ff_hot | redundant | on | sine | 0 of 16384 | 60.46 / 60.46 | -86.48 / -86.48 | 82.36 / 82.36 | -99.26 / -99.26 | 139.1 | 0.97 |
+| tt_sample_1 | default | on | sine | 0 of 16384 | 60.48 / 60.48 | -75.11 / -75.11 | 75.11 / 75.11 | -97.32 / -97.32 | 190.7 | 1.23 |
+| tt_sample_2 | default | on | sine | 0 of 16384 | 60.52 / 60.52 | -78.80 / -78.80 | 78.80 / 78.80 | -98.24 / -98.24 | 190.2 | 1.10 |
+| tt_sample_3 | default | on | sine | 0 of 16384 | 60.39 / 60.39 | -72.53 / -72.53 | 72.53 / 72.53 | -99.47 / -99.47 | 178.3 | 1.10 |
+| tt_sample_4 | default | on | sine | 0 of 16384 | 60.35 / 60.35 | -74.50 / -74.50 | 74.50 / 74.50 | -97.86 / -97.86 | 192.7 | 1.41 |
+| tt_sample_5 | default | on | sine | 0 of 16384 | 60.42 / 60.42 | -77.04 / -77.04 | 77.04 / 77.04 | -101.40 / -101.40 | 185.3 | 1.11 |
+
+`make model-rate` runs the binary on tests/cases/model_parameters_tt.txt, the parameter file of that tt run, kept as a benchmark input. It gave 13430 conversions per CPU second in the default frame and 17246 in the redundant frame (16384 codes in 1.22 and 0.95 CPU s), against about 85 per CPU second in Icarus (16384 codes in about 194 CPU s, table above). It is a benchmark, not a timed test.

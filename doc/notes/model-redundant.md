@@ -10,14 +10,12 @@ The figures come from three block runs at the model's own corner and seed.
 
 | Parameter line | Bench | What is measured |
 |---|---|---|
-| `dac_tau k`, `dac_delay k` | cdac_settle | the differential top-plate step of channel k fitted as a delayed single pole between 1/e and 1/e^n of the step (n up to 7, the deep point above 0.3 mV), from the 50 % point of the logic edge ahead of the bridge buffer |
+| `dac_tau_up k`, `dac_tau_down k`, `dac_delay_up k`, `dac_delay_down k` | cdac_settle | the differential top-plate step of channel k in each direction, fitted as a delayed single pole on the error's magnitude between 1/e and 1/e^n of the step (n from 3 to 7, the deep point above 0.3 mV), from the 50 % point of the logic edge ahead of the bridge buffer |
 | `latch_delay` | cdac_settle | clk fall to lclk fall through the phase driver |
 | `preamp_tau` | preamp_pole | 1/(2π f) at the preamp's 3 dB frequency, with the array load and the StrongARM in reset |
 | `track_ron level time factor` | tgate_track | the on-resistance's factor over the DC table (tgate_ron) at each time after sample rises and each side's input level, see below |
 
-cdac_settle steps the default frame's C_8 from 3T to 4T as before (settle_ns and the skews are unchanged), then the redundant frame's first six steps half a period apart from 5T, alternating in sign so that the plates stay near mid-scale. Channels 0 to 3 are not stepped and take channel 4's figures, since they have the same switch on less capacitance. Each channel is measured in one direction only (C_8m down, C_7 to C_4 up, C_r down).
-
-At tt the runs gave these figures.
+The first cut of cdac_settle stepped each channel in one direction only and took channels 0 to 3 from channel 4. It now steps every channel both ways, and the model takes each direction's figures (doc/notes/dac-settle-direction.md). The figures below are from that first cut at tt.
 
 | Figure | tt |
 |---|---|
@@ -28,7 +26,7 @@ At tt the runs gave these figures.
 | Preamp, tau (ns) and gain | 1.85, 5.08 |
 | Latch clock delay (ns) | 0.25 |
 
-The channels stepped upwards settle about twice as slowly as C_8m stepped down. That asymmetry was not looked into, and the model takes each channel at the figure of its one measured direction.
+The channels stepped upwards read about twice as slow as C_8m stepped down. The cause was the fit, not the direction: each step has a slow side pulled up through its pfet and a fast side that overshoots, and the first fit stopped before C_8m's slow part showed and missed the overshoot of C_4 and C_r (doc/notes/dac-settle-direction.md).
 
 ## Start of tracking
 
