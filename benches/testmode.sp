@@ -5,9 +5,11 @@ testmode: DAC-force flip points against normal transitions for three codes acros
 .include adc_fixture.spice
 
 * options
-* KLU and a 5 ns step limit nearly halve the CPU time of the whole-converter
-* transient and left every code of convert8 unchanged at tt.
-.option klu
+* KLU, a 5 ns step limit and device bypass cut the CPU time of the
+* whole-converter transient. Bypass at the default reltol of 1e-3 moves the top
+* plates by about 40 uV, so reltol is 5e-5 and the control block raises trtol to
+* keep the truncation budget (trtol times reltol) at 7e-4, against 1e-3 before.
+.option klu bypass=1 reltol=5e-5
 
 * parameters
 .param tclk={1/fclk}
@@ -41,6 +43,8 @@ vfc9 fc9_src 0 pwl(0 0)
 * control
 .control
 set num_threads=1
+* XSPICE lowers trtol to 1 in any deck with A devices unless xtrtol is set
+set xtrtol=14
 let tclk = tclk_c
 let vhalf = vdd_c/2
 let vcm = vcm_c
