@@ -318,10 +318,14 @@ behavioural model and its benches.
      - The model is built once by Verilator (``make model``) and runs a
        16384-code sine in about 1.2 CPU s. model_sine prints both frames
        from one set of block runs, so model_sine_redundant is gone.
-       testmode's CPU time was cut with every figure unchanged.
+       Device bypass with a tighter reltol cut testmode's CPU time by a
+       quarter with every figure unchanged (doc/notes/testmode-cpu.md).
      - The CI record with each bench's seconds at each corner, made by
        scripts/cpu_table.tcl from the CI run's build folder (doc/runs.md,
-       "Simulation cost").
+       "Simulation cost"): 1208 s and 6153 CPU s, against 1603 s and about
+       8100 CPU s before. That is still above 15 minutes and 1.5
+       CPU-hours, with testmode the bound, so both stand in
+       signoff/pending.
    * - R30
      - high
      - A first Verilator build gave every draw of ``$dist_normal`` the same

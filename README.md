@@ -18,10 +18,10 @@ The comparator core is drawn in Magic and every bench that holds it simulates it
 
 | Parameter | ss_cold | tt | ff_hot | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| SNDR, -1 dBFS near 100 kHz at 1 MS/s (dB) | 60.70 | 60.57 | 60.47 | ≥ 56 | model | CI, model_sine |
-| SNDR in the redundant frame, as above (dB) | 60.71 | 60.54 | 60.45 | ≥ 56 (own row) | model | CI, model_sine |
-| SFDR with mismatch, worst of five seeds at tt (dBc) | | 72.7 | | ≥ 66 (stretch) | model | CI, model_sine |
-| HD2 below HD3 with mismatch, worst of five seeds at tt (dB) | | 18.9 | | ≥ 15 (stretch) | model | CI, model_sine |
+| SNDR, -1 dBFS near 100 kHz at 1 MS/s (dB) | 60.69 | 60.56 | 60.50 | ≥ 56 | model | CI, model_sine |
+| SNDR in the redundant frame, as above (dB) | 60.71 | 60.55 | 60.46 | ≥ 56 (own row) | model | CI, model_sine |
+| SFDR with mismatch, worst of five seeds at tt (dBc) | | 72.5 | | ≥ 66 (stretch) | model | CI, model_sine |
+| HD2 below HD3 with mismatch, worst of five seeds at tt (dB) | | 18.6 | | ≥ 15 (stretch) | model | CI, model_sine |
 | Model codes against transistor codes, eight inputs (LSB) | 0 | 0 | 1 | ≤ 1 | model, extracted comparator | CI, model_agree |
 | Worst code distance from the least-squares line, eight inputs over ±0.7 V (LSB) | 0.40 | 0.46 | 0.45 | ≤ 3 | extracted comparator | CI, convert8 |
 | Fitted gain (codes per 1.5625 mV) | 1.018 | 1.022 | 1.027 | 0.995 to 1.035 | extracted comparator | CI, convert8 |
@@ -38,7 +38,7 @@ The comparator core is drawn in Magic and every bench that holds it simulates it
 | Comparator input charge, departure from a line over ±0.8 V (LSB) | -0.039 | 0.082 | 0.071 | 0.1 (review screen) | extracted | input_charge |
 | Sampling gate on-resistance, worst over 0.5 V to 1.3 V (Ω) | 431 | 295 | 217 | ≤ 1000 | schematic | CI, tgate_ron |
 | Gate injection, departure from a line over ±0.8 V (LSB) | -0.024 | -0.037 | 0.067 | | schematic | tgate_inject |
-| MSB half settling to 0.1 LSB (ns) | 14.2 | 7.83 | 4.94 | ≤ 30 (plan) | schematic | cdac_settle |
+| MSB half settling to 0.1 LSB (ns) | 13.98 | 7.77 | 4.89 | ≤ 30 (plan) | schematic | cdac_settle (model block run) |
 | Transistor sine, 64 codes: SNDR (dB) | 61.1 | 61.1 | 61.3 | | extracted comparator | `make sine-transistors` |
 | Transistor sine, 64 codes: HD3 (dBc) | -85.5 | -89.8 | -84.1 | | extracted comparator | `make sine-transistors` |
 | Logic bench on the model, failed checks | | 0 | | 0 | model and RTL | CI, logic_bench |
@@ -52,6 +52,21 @@ The comparator core is drawn in Magic and every bench that holds it simulates it
 
 Two commands do all the set-up and checking. `make convert` builds the logic library and the comparator layout, runs the eight-input conversion at the typical corner and prints its codes. `make test` runs what CI runs: the unit tests of the measurement scripts and the logic, then `signoff run` on every configuration in signoff/. signoff/necsar.toml holds the whole converter's rows, and signoff/comparator.toml the drawn comparator core with its DRC, LVS, extracted noise and symmetry rows.
 
+The benches that CI runs are these. The seconds are each run's wall time in the last CI run on 8 cores, summed over its runs at each corner (scripts/cpu_table.tcl, doc/runs.md). Under CI's full load they run about twice as long as alone.
+
+| Bench | Purpose | ss_cold | tt | ff_hot |
+|---|---|---|---|---|
+| convert8 | eight DC inputs over ±0.7 V through the whole converter: linearity, gain, current | 223 | 244 | 234 |
+| convert8_redundant | the same in the redundant frame | 183 | 173 | 194 |
+| testmode | forced-code flips against normal transitions for three codes | 972 | 942 | 973 |
+| noise | preamp input-referred noise, .noise estimate | 2 | 1 | 2 |
+| offset | comparator offset by bisection, 30 seeds at -40 °C and 85 °C | | 351, 279 | |
+| decision | comparator decision at 1 mV | 3 | | |
+| tgate_ron | sampling gate on-resistance | 1 | 0 | 0 |
+| model_sine | block runs, then the model's 16384-code sine in both frames (tt with five seeds) | 112 | 613 | 107 |
+| model_agree | block runs, convert8 on transistors and on the model | 302 | 294 | 280 |
+| logic_bench, reset_test, flow | the SAR logic's bench, reset test and stock flow | | 14, 0, 243 | |
+
 Longer runs are make targets whose results are recorded in doc/runs.md.
 
 | Target | Run |
@@ -63,7 +78,10 @@ Longer runs are make targets whose results are recorded in doc/runs.md.
 | `make fullscale` | conversions at ±0.78 V and ±0.80 V at ff_hot |
 | `make fmax` | both frames at clocks from 12 MHz to 80 MHz at tt and ss_cold on the transistors (records/fmax.toml) |
 | `make sine-transistors CORNER=ss_cold` | 64 back-to-back conversions of a coherent sine on the transistors, with SNDR, SFDR, HD2 and HD3, and the model on the same inputs |
-| `make bench BENCH=model_sine CORNER=tt` | the model's block runs and its 16384-point sine at one corner |
+| `make bench BENCH=model_sine CORNER=tt` | the model's block runs and its 16384-point sine in both frames at one corner |
+| `make model`, `make model-rate` | the model under Verilator in build/model/, and its conversions per CPU second on tests/cases/model_parameters_tt.txt |
+| `tclsh scripts/model_compare.tcl OUT FOLDER...` | the model under Icarus and Verilator on model_sine's parameter files, side by side |
+| `tclsh scripts/cpu_table.tcl build/signoff` | the seconds of every bench at every corner of the last signoff run |
 | `make flow` | the SAR logic through the stock OpenROAD flow (flow/), timed at four library corners and simulated as routed |
 | `make plots` | doc/model_spectrum.png and doc/convert8_codes.png, each captioned with its run |
 

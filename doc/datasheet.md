@@ -86,11 +86,11 @@ Min and max are over the three corners and typ is tt, except for the two stretch
 
 | Parameter | Min | Typ | Max | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| SNDR, -1 dBFS near 100 kHz at 1 MS/s (dB) | 60.47 | 60.57 | 60.70 | ≥ 56 | model | CI, model_sine |
-| SNDR in the redundant frame, as above (dB) | 60.45 | 60.54 | 60.71 | ≥ 56 (own row) | model | CI, model_sine |
+| SNDR, -1 dBFS near 100 kHz at 1 MS/s (dB) | 60.50 | 60.56 | 60.69 | ≥ 56 | model | CI, model_sine |
+| SNDR in the redundant frame, as above (dB) | 60.46 | 60.55 | 60.71 | ≥ 56 (own row) | model | CI, model_sine |
 | ENOB (bits) | 9.75 | 9.77 | 9.79 | | model | CI, model_sine |
-| SFDR with mismatch, five seeds at tt (dBc) | 72.7 | 75.2 | 79.0 | ≥ 66 (stretch) | model | CI, model_sine |
-| HD2 below HD3 with mismatch, five seeds at tt (dB) | 18.9 | 24.7 | 27.4 | ≥ 15 (stretch) | model | CI, model_sine |
+| SFDR with mismatch, five seeds at tt (dBc) | 72.5 | 75.1 | 78.9 | ≥ 66 (stretch) | model | CI, model_sine |
+| HD2 below HD3 with mismatch, five seeds at tt (dB) | 18.6 | 23.1 | 26.1 | ≥ 15 (stretch) | model | CI, model_sine |
 | Model codes against transistor codes, eight inputs (LSB) | 0 | 0 | 1 | ≤ 1 | model and extracted comparator | CI, model_agree |
 | Worst code distance from the least-squares line, eight inputs over ±0.7 V (LSB) | 0.40 | 0.46 | 0.46 | ≤ 3 | extracted comparator | CI, convert8 |
 | Gain (codes per 1.5625 mV) | 1.018 | 1.022 | 1.027 | 0.995 to 1.035 | extracted comparator | CI, convert8 |
@@ -113,7 +113,7 @@ Min and max are over the three corners and typ is tt, except for the two stretch
 | Outputs unknown after reset | | 0 | | 0 | RTL, Icarus | CI, reset_test |
 | Routed logic: violations, setup and hold slack (ns) | | 0, 1.65, 0.27 | | 0, ≥ 0, ≥ 0 | routed layout | CI, flow |
 
-The SNDR is the model's, with the comparator's noise taken from the .noise estimate (ngspice has no periodic noise analysis) and the array's kT/C noise from its measured capacitance. The model takes every figure from block runs that its bench makes at the same corner: the half weights, attenuation and plate capacitance from the array with its switches, open gates and comparator load driven differentially (benches/cdac_weights.sp), the on-resistance over 33 levels, the gate's slower tracking in its first 30 ns while its wells leave the rails and the array's bottom plates settle, the injection at nine levels, the comparator offset by bisection, the noise, the comparator's input charge, each DAC channel's settling and the preamp's own pole. Its codes agree with the transistors within one code on convert8's eight inputs at every corner. The HD3 of the model is set mostly by the comparator's input charge at tt (-77.2 dBc) and lies near -87 dBc at ss_cold and ff_hot. The HD2 lies between -97.1 and -101.6 dBc at tt over the five seeds, at least 18.9 dB below HD3. It comes from the comparator's offset, which shifts every threshold alike and gives the quantisation error of the sine an even part, and not from the two gates' injection, whose difference between the sides is a few µV (doc/notes/hd2-below-hd3.md). Where the sine's peaks fall between the codes sets it, so it moves by 10 dB or more with small changes of the model: before the model took the gate's tracking start, one seed read 14.1 dB, and with nominal devices at ss_cold and ff_hot, where HD3 is smaller, it reads only 5.9 and 14.0 dB. The stretch row is judged at tt and gates nothing.
+The SNDR is the model's, with the comparator's noise taken from the .noise estimate (ngspice has no periodic noise analysis) and the array's kT/C noise from its measured capacitance. The model takes every figure from block runs that its bench makes at the same corner: the half weights, attenuation and plate capacitance from the array with its switches, open gates and comparator load driven differentially (benches/cdac_weights.sp), the on-resistance over 33 levels, the gate's slower tracking in its first 30 ns while its wells leave the rails and the array's bottom plates settle, the injection at nine levels, the comparator offset by bisection, the noise, the comparator's input charge, each DAC channel's settling in both directions and the preamp's own pole. Its codes agree with the transistors within one code on convert8's eight inputs at every corner. The HD3 of the model is set mostly by the comparator's input charge at tt (-77.1 dBc) and lies near -87 dBc at ss_cold and ff_hot. The HD2 lies between -97.0 and -100.3 dBc at tt over the five seeds, at least 18.6 dB below HD3. It comes from the comparator's offset, which shifts every threshold alike and gives the quantisation error of the sine an even part, and not from the two gates' injection, whose difference between the sides is a few µV (doc/notes/hd2-below-hd3.md). Where the sine's peaks fall between the codes sets it, so it moves by 10 dB or more with small changes of the model: before the model took the gate's tracking start, one seed read 14.1 dB, and with nominal devices at ss_cold and ff_hot, where HD3 is smaller, it reads only 5.6 and 14.9 dB. The stretch row is judged at tt and gates nothing.
 
 The routed logic is timed at four library corners of sky130_fd_sc_hd (ss at 1.6 V at -40 °C and 100 °C, ff at 1.95 V at -40 °C and 100 °C) with a 5 % derate, and the worst figures are given.
 

@@ -17,3 +17,12 @@ convert8 and testmode now use `.option klu` and `tran 1n T 0 5n`. CI took 23 and
 The model stage added model_sine (eight runs), model_agree (three transistor conversions), the flow and two faults. Its first CI run took 23 minutes. Moving the model to 16384 codes with 0.5 ns steps took it to 29 minutes 54 seconds, because the model fault's three sine runs come after the spec check and share 2 cores. Integrating the tracking exactly between the input's 1 ns updates, with a direct look-up of the on-resistance, brought a model run from about 210 to 140 CPU seconds and CI back to 24 minutes (doc/runs.md).
 
 The redundant frame added convert8_redundant and model_sine_redundant at every corner, a logic fault, and three block runs to every model run (cdac_settle, preamp_pole and tgate_track). The model's tracking start, integrated in 0.5 ns steps for the first 32 ns of each sample phase together with the DAC's return, doubled a model_sine run to about 4 CPU minutes, and the model runs now end the spec check rather than testmode. CI took 26 minutes 5 seconds, and 26 minutes 43 seconds in the last run. The first place to win time back is the model's inner loop, whose DAC-return settling in the tracking steps takes about half of a run (a 2048-code run took 25.4 CPU s with every figure, 19.1 s without the tracking table and 13.2 s without the settling figures).
+
+The simulation-cost stage set a budget of 15 minutes and 1.5 CPU-hours on 8 cores. Three things were done toward it, and CI took 1208 s and 6153 CPU s after them (1603 s and about 8100 CPU s before):
+- The model runs under Verilator (about 1.2 CPU s for 16384 codes, against about 195 s in Icarus), and model_sine prints both frames from one set of block runs, so model_sine_redundant's three runs are gone. A model run is now its block runs, 85 to 112 s of wall time each in CI.
+- cdac_settle steps every channel both ways at a 0.25 ns step limit with KLU, 17 to 20 CPU s against 19 to 30 s for the old one-way bench.
+- The whole-converter decks take device bypass with a tighter reltol, about three quarters of their former CPU time with every figure unchanged (doc/notes/testmode-cpu.md).
+
+testmode is now the whole bound: each corner took 942 to 973 s of wall time in that run, and the spec check 975 s. The other spec runs add up to about 4100 s, about 520 s on 8 cores, so the budget needs testmode near 650 s in CI, and testmode must stay one bench since its figure is locked. Both figures stand in signoff/pending.
+
+The per-bench table in doc/runs.md gives each run's wall seconds. ngspice has no CPU timer of its own here: its "analysis time" grew from 4.4 s to 11.4 s when a busy loop shared its core, with 5.7 s of user and system time, and `rusage cputime` prints nothing, and a `shell` line in a control block ran nothing in batch mode. The total CPU time of CI comes from bash's `time` around `make test` in .ci/run.
