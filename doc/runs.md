@@ -346,8 +346,8 @@ The figures come from scratch copies of the project with the patch applied: `sig
 
 | Bench | CPU seconds, first converter | CPU seconds, this machine now |
 |---|---|---|
-| convert8 | 219 | 456 (246 with KLU and a 5 ns step limit) |
-| testmode | 953 | about 1300 for 41 frames, with KLU and the step limit |
+| convert8 | 219 | 456 (246 with KLU and a 5 ns step limit; 155 against 213 beside it with bypass, reltol 5e-5 and trtol 14) |
+| testmode | 953 | about 1300 for 41 frames with KLU and the step limit, 486 in the CI run before the simulation-cost stage; with bypass, reltol 5e-5 and trtol 14 about 0.75 of the old settings run beside it (782 against 1049 at ss_cold, 747 against 1000 at ff_hot, on a loaded machine) |
 | noise | 1.5 | |
 | offset, one sample | 7.7 (464 for the row's 60 runs) | |
 | decision | 4.2 | |
