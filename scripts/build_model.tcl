@@ -22,9 +22,10 @@ if {![file executable $binary]} {
 file rename $binary [file join $build convert_tb]
 
 # Sources as built, so that a model run can refuse a binary older than its sources
-file mkdir [file join $build sources]
 foreach source $sources {
-    file copy [file join $root $source] [file join $build sources [file tail $source]]
+    set copy [file join $build sources $source]
+    file mkdir [file dirname $copy]
+    file copy [file join $root $source] $copy
 }
 file delete -force [file join $build obj_dir]
 

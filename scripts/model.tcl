@@ -341,6 +341,23 @@ proc model::write_parameters {path figures} {
     close $channel
 }
 
+# The sources that make built the model from, as paths from the project's root; the
+# build keeps a copy of each under build/model/sources
+proc model::sources {} {
+    variable root
+    set copies [file join $root build model sources]
+    set result {}
+    foreach folder [lsort [glob -nocomplain -types d -directory $copies *]] {
+        foreach copy [lsort [glob -nocomplain -types f -directory $folder *]] {
+            lappend result [file join [file tail $folder] [file tail $copy]]
+        }
+    }
+    if {[llength $result] == 0} {
+        error "no model sources under $copies, run make model"
+    }
+    return $result
+}
+
 # The model's binary from make, refused when its sources have changed since the build
 proc model::binary {} {
     variable root
@@ -349,13 +366,22 @@ proc model::binary {} {
     if {![file executable $binary]} {
         error "no model binary $binary, run make model"
     }
-    foreach source {model/convert_tb.sv model/necsar_model.sv rtl/sar_logic.sv} {
-        set copy [file join $built sources [file tail $source]]
-        if {![file readable $copy] || [blocks::slurp $copy] ne [blocks::slurp [file join $root $source]]} {
+    foreach source [sources] {
+        set current [file join $root $source]
+        if {![file readable $current] || [blocks::slurp [file join $built sources $source]] ne [blocks::slurp $current]} {
             error "$binary was built from another $source, run make model"
         }
     }
     return $binary
+}
+
+# A model log that reports an error or a fatal stop fails
+proc model::check_log {log} {
+    foreach line [split [blocks::slurp $log] \n] {
+        if {[regexp -nocase {error|fatal} $line]} {
+            error "the model reported '$line', see $log"
+        }
+    }
 }
 
 # Runs the model's conversion bench with plusargs
@@ -364,11 +390,7 @@ proc model::simulate {folder arguments {log_name model.log}} {
     if {[catch {exec [binary] +parameters=[file join $folder parameters.txt] {*}$arguments >& $log} message]} {
         error "the model failed: $message, see $log"
     }
-    foreach line [split [blocks::slurp $log] \n] {
-        if {[regexp -nocase {error|fatal} $line]} {
-            error "the model reported '$line', see $log"
-        }
-    }
+    check_log $log
 }
 
 # Codes of a "index code" or "input code" file, as a list of their second column

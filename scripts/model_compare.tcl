@@ -19,8 +19,7 @@ proc compare::icarus {out} {
     variable root
     set image [file join $out icarus.vvp]
     if {![file exists $image]} {
-        exec iverilog -g2012 -o $image [file join $root model convert_tb.sv] \
-            [file join $root model necsar_model.sv] [file join $root rtl sar_logic.sv] 2>@1
+        exec iverilog -g2012 -o $image {*}[lmap source [model::sources] {file join $root $source}] 2>@1
     }
     return [list vvp -n $image]
 }
@@ -32,11 +31,7 @@ proc compare::run {command parameters codes arguments log} {
         error "$command failed: $message, see $log"
     }
     set seconds [expr {[cpu::seconds] - $before}]
-    foreach line [split [blocks::slurp $log] \n] {
-        if {[regexp -nocase {error|fatal} $line]} {
-            error "'$line' in $log"
-        }
-    }
+    model::check_log $log
     return [list [model::read_codes $codes] $seconds]
 }
 

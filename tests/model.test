@@ -440,6 +440,36 @@ test upper-tail-known {Q(0) is a half, Q(1) 0.1587, Q(-2) 0.9772} {
     list [format %.4f [upper_tail 0]] [format %.4f [upper_tail 1]] [format %.4f [upper_tail -2]]
 } {0.5000 0.1587 0.9772}
 
+# binary check on a scratch root: a copy that differs from its source, or none at all
+proc fake_build {folder built current} {
+    file delete -force $folder
+    file mkdir [file join $folder build model sources model] [file join $folder model]
+    set binary [file join $folder build model convert_tb]
+    close [open $binary w]
+    file attributes $binary -permissions 0755
+    foreach {path text} [list [file join $folder build model sources model x.sv] $built \
+            [file join $folder model x.sv] $current] {
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+}
+
+test binary-stale-source {a binary built from another source is refused, the same one passes} {
+    set folder [file join $scratch fake_root]
+    set saved $model::root
+    set model::root $folder
+    fake_build $folder "module a; endmodule" "module b; endmodule"
+    set stale [list [catch {model::binary} message] [string match "*built from another model/x.sv*" $message]]
+    fake_build $folder "module a; endmodule" "module a; endmodule"
+    set fresh [file tail [model::binary]]
+    file delete -force [file join $folder build model sources]
+    set none [catch {model::binary}]
+    set model::root $saved
+    file delete -force $folder
+    list $stale $fresh $none
+} {{1 1} convert_tb 1}
+
 # fmax search
 test fmax-levels {each level after a prelude at the other end, both sides of each threshold} {
     set levels [model::fmax_levels]
