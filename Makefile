@@ -27,7 +27,8 @@ layout:
 	$(TCLSH) scripts/layout.tcl
 
 layout-plot: layout
-	$(TCLSH) scripts/plot_layout.tcl
+	$(TCLSH) scripts/plot_layout.tcl comparator "necsar comparator core"
+	$(TCLSH) scripts/plot_layout.tcl cdac "necsar capacitor array, one side" 900 960
 
 # the logic through the stock OpenROAD flow, timed and simulated as routed
 flow:

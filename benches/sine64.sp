@@ -37,6 +37,7 @@ vfc9 fc9_src 0 0
 * probes
 .save v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(code5) v(code6) v(code7) v(code8) v(code9)
++ v(xadc.xcore.top_p) v(xadc.xcore.top_n)
 
 * control
 .control
@@ -51,7 +52,13 @@ let frames = 65
 let tstop = (2.5 + 12*frames + 1)*tclk
 tran 1n $&tstop
 
+* Each frame is also read below the LSB. Just before the last decision the plates'
+* difference is the residue against that decision's threshold, code with bit 0 set,
+* so threshold plus residue in LSB is the input without the quantiser. The LSB is
+* taken at the plates without the attenuation, which scales the residue by about 2 %.
+let lsb = 1.5625e-3
 echo "# frame code" > codes.txt
+echo "# frame code and residue in LSB" > fine.txt
 let frame = 1
 while frame < frames
   let strobe = frame + 1
@@ -68,6 +75,12 @@ while frame < frames
   end
   let row = frame - 1
   echo "$&row $&code" >> codes.txt
+  let tresidue = (14 + 12*frame)*tclk - 1n
+  meas tran residue_p find v(xadc.xcore.top_p) at=$&tresidue
+  meas tran residue_n find v(xadc.xcore.top_n) at=$&tresidue
+  let threshold = code - (code % 2) + 1
+  let fine = threshold + (residue_p - residue_n) / lsb
+  echo "$&row $&fine" >> fine.txt
   let frame = frame + 1
 end
 .endc

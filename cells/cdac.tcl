@@ -16,22 +16,22 @@ set diffusion_um 0.29
 
 # switch widths in um (nfet, pfet) by bit, with the reason for each
 set switch_width {
-    0 {0.42 0.84 "smallest switch, 5.5 fF half"}
-    1 {0.42 0.84 "smallest switch, 11 fF half"}
-    2 {0.42 0.84 "smallest switch, 22 fF half"}
-    3 {0.42 0.84 "smallest switch, 44 fF half"}
-    4 {0.42 0.84 "smallest switch, 87 fF half"}
-    5 {0.5 1 "an eighth of the bit-8 switch, near minimum"}
-    6 {1 2 "a quarter of the bit-8 switch for a quarter of its load"}
-    7 {2 4 "half the bit-8 switch for half its load"}
-    8 {4 8 "sized for all of C_8, 1.4 pF, to 0.1 LSB in 30 ns at ss_cold"}
-    9 {0.42 0.84 "smallest switch, 87 fF half as bit 4"}
+    0 {0.42 1.3 "smallest nfet, 5.5 fF half, pfet as bit 4"}
+    1 {0.42 1.3 "smallest nfet, 11 fF half, pfet as bit 4"}
+    2 {0.42 1.3 "smallest nfet, 22 fF half, pfet as bit 4"}
+    3 {0.42 1.3 "smallest nfet, 44 fF half, pfet as bit 4"}
+    4 {0.42 1.3 "smallest nfet, 87 fF half, pfet pulls up as fast as it pulls down at ss_cold"}
+    5 {0.67 3 "nfet conducts per unit as bit 8 at ss_cold, pfet matched to it there"}
+    6 {1.2 6.2 "nfet conducts per unit as bit 8 at ss_cold, pfet matched to it there"}
+    7 {2 11.6 "nfet half of bit 8, pfet matched to it at ss_cold where up and down agreed best"}
+    8 {4 25 "nfet for all of C_8, 1.4 pF, pfet matched to it at ss_cold so both edges settle alike"}
+    9 {0.42 1.3 "smallest nfet, 87 fF half as bit 4"}
 }
 
-# wire-load estimates in fF
-set top_wire_fF 30
-set bottom_wire_per_unit_fF 0.45
-set bottom_wire_route_fF 2
+# The layout script sources this file for the table above and stops here.
+if {[info exists cdac_table_only]} {
+    return
+}
 
 proc junction {w} {
     global diffusion_um
@@ -59,9 +59,6 @@ set out [open $path w]
 puts $out "* cdac: one side of the capacitor array, typed out by cells/cdac.tcl"
 puts $out ".subckt cdac $ports"
 
-puts $out ""
-puts $out "* top-plate routing over the array"
-puts $out "cwire_top top vss ${top_wire_fF}f ; wire-load estimate, counted in the top-plate parasitic"
 
 puts $out ""
 puts $out "* fixed units"
@@ -73,7 +70,6 @@ foreach k $channels {
     set units [dict get $units_of $k]
     lassign [dict get $switch_width $k] wn wp reason
     set half_fF [format %.4g [expr {$units * $unit_fF}]]
-    set bottom_fF [format %.4g [expr {$units * $bottom_wire_per_unit_fF + $bottom_wire_route_fF}]]
     foreach half {a b} {
         set gate g_$half$k
         set bottom bottom_$half$k
@@ -81,7 +77,6 @@ foreach k $channels {
         puts $out "* channel $k half $half"
         puts $out "xswitch_p$half$k $bottom $gate vrefp vdd sky130_fd_pr__pfet_01v8 w=$wp l=0.15 [junction $wp] ; $reason"
         puts $out "xswitch_n$half$k $bottom $gate vrefn vss sky130_fd_pr__nfet_01v8 w=$wn l=0.15 [junction $wn] ; $reason"
-        puts $out "cwire_$bottom $bottom vss ${bottom_fF}f ; wire-load estimate, bottom plate to substrate and route to the switch"
         for {set i 0} {$i < $units} {incr i} {
             puts $out "xunit_$half${k}_$i top $bottom sky130_fd_pr__cap_mim_m3_1 w=$unit_um l=$unit_um ; unit of the $half_fF fF half"
         }

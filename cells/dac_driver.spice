@@ -1,15 +1,16 @@
 * dac_driver: true and complement gate drives for both arrays' bottom-plate switches
 
 * one channel: in to true through two inverters, to complement through a pass gate and one
-.subckt dac_channel in true complement vdd vss
+* The output stages take width = out_n and 2 out_n, minimum unless the channel says otherwise.
+.subckt dac_channel in true complement vdd vss out_n=0.42
 xfirst_n inverted in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives one inverter
 xfirst_p inverted in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nfet for equal edges
-xtrue_n true inverted vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one switch gate and its route
-xtrue_p true inverted vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; one switch gate and its route
+xtrue_n true inverted vss vss sky130_fd_pr__nfet_01v8 w={out_n} l=0.15 ad={out_n*0.29} as={out_n*0.29} pd={2*out_n+0.58} ps={2*out_n+0.58} ; one switch gate and its route
+xtrue_p true inverted vdd vdd sky130_fd_pr__pfet_01v8 w={2*out_n} l=0.15 ad={out_n*0.58} as={out_n*0.58} pd={4*out_n+0.58} ps={4*out_n+0.58} ; twice the nfet for equal edges
 xpass_n passed vdd in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; always on, matches the first inverter's delay
 xpass_p passed vss in vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; always on, matches the first inverter's delay
-xcomplement_n complement passed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same as the true output
-xcomplement_p complement passed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; same as the true output
+xcomplement_n complement passed vss vss sky130_fd_pr__nfet_01v8 w={out_n} l=0.15 ad={out_n*0.29} as={out_n*0.29} pd={2*out_n+0.58} ps={2*out_n+0.58} ; same as the true output
+xcomplement_p complement passed vdd vdd sky130_fd_pr__pfet_01v8 w={2*out_n} l=0.15 ad={out_n*0.58} as={out_n*0.58} pd={4*out_n+0.58} ps={4*out_n+0.58} ; same as the true output
 .ends dac_channel
 
 .subckt dac_driver
@@ -30,7 +31,7 @@ xdn4 dn4 pa4 nb4 vdd vss dac_channel
 xdn5 dn5 pa5 nb5 vdd vss dac_channel
 xdn6 dn6 pa6 nb6 vdd vss dac_channel
 xdn7 dn7 pa7 nb7 vdd vss dac_channel
-xdn8 dn8 pa8 nb8 vdd vss dac_channel
+xdn8 dn8 pa8 nb8 vdd vss dac_channel out_n=0.84 ; twice the minimum for C_8m's 29 um of switch gate, 2.4 times the old load
 xdn9 dn9 pa9 nb9 vdd vss dac_channel
 
 * up to N's half a and P's half b
@@ -42,6 +43,6 @@ xup4 up4 na4 pb4 vdd vss dac_channel
 xup5 up5 na5 pb5 vdd vss dac_channel
 xup6 up6 na6 pb6 vdd vss dac_channel
 xup7 up7 na7 pb7 vdd vss dac_channel
-xup8 up8 na8 pb8 vdd vss dac_channel
+xup8 up8 na8 pb8 vdd vss dac_channel out_n=0.84 ; twice the minimum for C_8m's 29 um of switch gate, 2.4 times the old load
 xup9 up9 na9 pb9 vdd vss dac_channel
 .ends dac_driver

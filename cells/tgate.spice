@@ -3,7 +3,7 @@
 
 * switch pair
 * The nfet sits in its own p-well inside a deep n-well at vdd, so its body can follow the input.
-xn in s out pwell sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; carries the range up to about 1.1 V at ss_cold, peak 431 ohm with xp
+xn in s out pwell sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; carries the range up to about 1.1 V at ss_cold, peak 431 ohm with xp (460 ohm drawn in 4 um fingers)
 xp in sb out nwell sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; carries the top of the range
 
 * body switches
@@ -15,7 +15,4 @@ xnwell_track in sb nwell nwell sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12
 xpwell_hold pwell sb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; p-well at vss within 2 ns of opening at ss_cold
 xnwell_hold nwell s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; own n-well at vdd, n-well at vdd within 5 ns of opening at ss_cold
 
-* well loads
-cpwell pwell vdd 32f ; estimate, isolated p-well to the deep n-well
-cnwell nwell vss 30f ; estimate, n-well to the substrate
 .ends tgate

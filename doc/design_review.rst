@@ -352,12 +352,16 @@ behavioural model and its benches.
      - Once the gates and arrays are drawn the converter simulates their
        extraction, so circuit faults planted in cells/tgate.spice or in
        the unit table of cells/cdac.tcl move no figure.
-     - Each leaf's layout script will take its sizes and unit counts from
-       the same source as its schematic, and both faults will be planted
-       there with a build that remakes both views.
-     - To be covered when the gates and arrays are drawn: fault_circuit
-       and fault_circuit_model caught with the leaves drawn. Today both
-       leaves are schematic, and both faults are caught in CI.
+     - layout/tgate.tcl reads every device's model, width and length from
+       cells/tgate.spice, and layout/cdac.tcl sources the unit table and
+       the switch widths of cells/cdac.tcl. Both faults are planted there,
+       and their builds remake both views (``tclsh scripts/layout.tcl
+       tgate``, ``make cdac layout``).
+     - fault_circuit and fault_circuit_model, caught with both leaves
+       drawn: the standard-Vt gate reads 9589, 1033 and 542 Ohm at
+       ss_cold, tt and ff_hot (extracted), and the 32-unit C6 gives
+       20.40, 20.42 and 20.43 dB of SNDR (``signoff run
+       signoff/necsar.toml --only faults``, doc/runs.md).
    * - R33
      - medium
      - The current cut was sized from a 1.4 ns preamp pole, but preamp_pole
@@ -375,6 +379,11 @@ behavioural model and its benches.
        difference fitted. The cause was the fit, not the direction: each
        step has a slow side pulled up through its pfet and a fast side
        that overshoots (doc/notes/dac-settle-direction.md). The model
-       takes each direction's time constant and delay.
-     - cdac_settle at every corner in each model run; the settle-direction
-       tests in tests/model.test.
+       takes each direction's time constant and delay. The pfet switches
+       were then widened to match their nfets at ss_cold (C_8m's from 8 to
+       25 um), and C_8m's driver doubled.
+     - cdac_settle at every corner in each model run, on the extracted
+       array: the difference's time constants up and down agree within
+       5.1 % for every channel from C_8 to C_1 at every corner, and
+       within 20 % for C_0, whose time constant is about 0.1 ns; the
+       settle-direction tests in tests/model.test.

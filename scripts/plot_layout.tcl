@@ -1,14 +1,30 @@
-# Picture of the drawn comparator core, doc/comparator_layout.png, from the GDS of make layout
+# Picture of a drawn cell, doc/CELL_layout.png, from the GDS of make layout
+# Run from anywhere: tclsh scripts/plot_layout.tcl CELL "caption" ?width height?
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set gds [file join $root build layout comparator.gds]
-set macro [file join $root scripts plot_layout.py]
-set png [file join $root doc comparator_layout.png]
-set limit 200000
 
 proc fail {message} {
     puts stderr "plot_layout: $message"
     exit 1
+}
+
+if {[llength $argv] != 2 && [llength $argv] != 4} {
+    fail {usage: plot_layout.tcl CELL "caption" ?width height?}
+}
+lassign $argv cell title width height
+if {![regexp {^[a-z_]+$} $cell]} {
+    fail "'$cell' is no cell name"
+}
+set gds [file join $root build layout $cell.gds]
+set macro [file join $root scripts plot_layout.py]
+set png [file join $root doc ${cell}_layout.png]
+set limit 200000
+if {$width ne ""} {
+    if {![string is integer -strict $width] || ![string is integer -strict $height]} {
+        fail "width and height must be whole numbers of pixels"
+    }
+    set ::env(PLOT_WIDTH) $width
+    set ::env(PLOT_HEIGHT) $height
 }
 
 if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
@@ -29,7 +45,7 @@ set stamp [clock format [file mtime $gds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
 set ::env(PLOT_GDS) $gds
 set ::env(PLOT_PNG) $png.new
 set ::env(PLOT_LYP) $lyp
-set ::env(PLOT_CAPTION) "necsar comparator core\nbuild/layout/comparator.gds of make layout\nwritten $stamp"
+set ::env(PLOT_CAPTION) "$title\nbuild/layout/$cell.gds of make layout\nwritten $stamp"
 
 file delete -force $png.new
 if {[catch {exec klayout -zz -r $macro 2>@1} message]} {
@@ -43,4 +59,4 @@ if {[file size $png.new] > $limit} {
     fail "the picture is over $limit bytes"
 }
 file rename -force $png.new $png
-puts "plot_layout: wrote doc/comparator_layout.png ([file size $png] bytes)"
+puts "plot_layout: wrote doc/${cell}_layout.png ([file size $png] bytes)"

@@ -46,6 +46,18 @@ foreach name {sndr_db sfdr_dbc hd2_dbc hd3_dbc enob} {
 }
 puts "  codes     $path"
 
+# The same frames read below the LSB, threshold of the last decision plus the residue
+set fine_path [file join $out spec sine64 $corner fine.txt]
+if {[catch {spectrum::measure $fine_path 64 7} fine_figures]} {
+    fail $fine_figures
+}
+puts ""
+puts "  below the LSB, from the residue before the last decision"
+foreach name {sndr_db sfdr_dbc hd2_dbc hd3_dbc enob} {
+    puts [format "  %-9s %8.2f" $name [dict get $fine_figures $name]]
+}
+puts "  values    $fine_path"
+
 # The model's block runs at this corner, and its own 4096-point figures
 set model_out [file join $out model]
 puts ""

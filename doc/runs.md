@@ -205,6 +205,52 @@ scripts/symmetry.tcl reads the extracted netlist and prints each pair's capacita
 
 The row's limit of 0.84 % comes from scratch copies of the offset bench at tt without mismatch, each with a small capacitor added to one net of the schematic comparator. 0.05 fF on the latch output latp moved the offset by +149 µV and 0.5 fF on latn by -1254 µV, so 0.053 fF moves it by 0.1 LSB (0.156 mV), which is 0.84 % of the 6.3 fF that the extraction puts on each latch output. The inner nodes allow 0.037 fF (1.2 % of their 3.1 fF), a preamp output 4.3 fF, and 20 fF on one input moved nothing. The latch outputs are the most sensitive pair of the path, so every pair is held to their bound. The planted layout fault routes pre_p round the upper pair row on metal4, reads 2.88 % on the preamp pair and fails the row, while DRC and LVS still pass.
 
+## Drawn sampling gate and array
+
+layout/tgate.tcl and layout/cdac.tcl draw the sampling gate and one side of the array (`make layout`). Both read their sizes and counts from the schematics' own sources, cells/tgate.spice and the tables of cells/cdac.tcl. signoff/tgate.toml and signoff/cdac.toml are configurations of kind analog, each with its DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction (capacitance only) and rows on the block alone, and signoff/necsar.toml gives both their layout keys, so every bench of the converter and every block run of the model simulates their extractions. Both converter arrays are instances of the one drawn side.
+
+The gate measures 7.68 µm by 20.44 µm (156.9 µm², LVS 6 devices and 6 ports, 46.9 fF of wiring). xn and xp are drawn in fingers of at most 5 µm (4 × 4 µm and 4 × 5 µm), because the kit's models are binned on the finger width and 2 µm fingers read 509 Ω at ss_cold (doc/notes/tgate-drawn-fingers.md). The nfet's p-well sits in a deep n-well whose ring is at vdd. tgate_ron, `signoff sim signoff/tgate.toml tgate_ron --corner C` and the same with `--schematic`:
+
+| Figure | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| Worst on-resistance, extracted (Ω) | 460.2 | 305.5 | 220.7 |
+| Worst on-resistance, schematic (Ω) | 431.4 | 294.6 | 217.1 |
+| On-resistance at 0.9 V, extracted (Ω) | 239.1 | 113.9 | 85.3 |
+| Open-gate capacitance on the top plate, extracted (fF) | 22.9 | 22.2 | 21.4 |
+
+The extraction adds about 4 fF on the plate, mostly 5.3 fF of coupling between the interleaved in and out strips.
+
+The array side measures 135.57 µm by 112.90 µm (15 306 µm²). It is a grid of 34 × 34 painted units of 1.5 µm (the kit's generator draws none under 2 µm), 1024 active and a ring of 132 dummies with both plates on vss, which LVS drops as shorted. Every half of two or more units sits in quads mirrored about both centre lines, so its centroid is the array's centre (the layout's log prints each half's offset, 0.000 µm), and the single units of C_0 and the fixed pair take the four centre places. The bottom-plate lines run on metal1 under the plates and under metal2 backplates, each tied to its own unit's bottom plate, which screen them from the metal4 top-plate strips and put the strips' fringe on the unit they leave (doc/notes/cdac-plate-wiring.md). The 20 switches stand in a column on the left. `signoff run signoff/cdac.toml` passes DRC, LVS (1064 devices and 25 ports) and extraction. cdac_array (benches/cdac_array.sp) drives one side alone at 100 kHz with its plate floating and reads each half's share of the plate against its unit count:
+
+| Figure, extracted | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| Worst half against its unit count (LSB) | 0.0066 | 0.0081 | 0.0101 |
+| Worst half a against its half b (LSB) | 0.0032 | 0.0040 | 0.0049 |
+| Plate wiring, share of the plate (%) | 0.327 | 0.403 | 0.502 |
+
+The first drawn side, with its strips over a vss plane, read 2.26 % of plate wiring at tt and 2.81 % at ff_hot, and convert8's gain 1.0501 at ff_hot against the row's 1.035 (doc/notes/cdac-plate-wiring.md). The planted layout fault (tests/faults/cdac_last_row_backplates.patch) leaves the last row without backplates; DRC and LVS pass, and cdac_weight_error reads 0.122 LSB at tt against its 0.05.
+
+The bottom-plate switches were widened so that a step settles alike up and down (review case R34, doc/notes/dac-settle-direction.md). cdac_settle on the extraction, `signoff sim signoff/necsar.toml cdac_settle --corner C`, time constant of the difference up and down (ns):
+
+| Channel | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| C_8 (8 and 9) | 0.94, 0.94 | 0.54, 0.54 | 0.37, 0.37 |
+| C_8m | 0.80, 0.80 | 0.53, 0.53 | 0.37, 0.37 |
+| C_7 | 0.96, 0.97 | 0.64, 0.62 | 0.45, 0.43 |
+| C_6 | 0.94, 0.94 | 0.55, 0.54 | 0.36, 0.36 |
+| C_5 | 1.02, 1.02 | 0.56, 0.56 | 0.36, 0.36 |
+| C_4 | 1.67, 1.67 | 0.74, 0.75 | 0.49, 0.49 |
+| C_r | 1.57, 1.56 | 0.72, 0.73 | 0.47, 0.48 |
+| C_3 | 0.83, 0.83 | 0.31, 0.31 | 0.35, 0.34 |
+| C_2 | 1.26, 1.28 | 0.61, 0.61 | 0.39, 0.38 |
+| C_1 | 0.95, 0.95 | 0.17, 0.18 | 0.10, 0.09 |
+| C_0 | 0.23, 0.23 | 0.08, 0.10 | 0.07, 0.07 |
+
+| Figure, extracted | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| MSB settling to 0.078 mV a side (ns) | 8.57 | 4.64 | 3.14 |
+| dac_driver true and complement skew (ps) | 53.7 | 33.0 | 31.7 |
+
 ## Transistor sine
 
 `make sine-transistors CORNER=C` runs `signoff sim signoff/necsar.toml sine64 --corner C`: a coherent sine of 7 cycles in 64 back-to-back conversions at 1 MS/s (109.4 kHz), 0.698 V peak differential, about -1 dBFS of the attenuated full scale, through the whole converter with the logic in d_cosim. scripts/spectrum.tcl takes the DFT of the 64 codes. The comparator is extracted and the rest is the schematic with the body-switched gate. A transient has no device noise, so these are distortion and quantisation only, and with 64 codes the quantisation error alone puts about -80 dBc into each bin.

@@ -74,3 +74,40 @@ A negative delay means that the error first falls faster than its tail (a step t
 ## Switch sizes
 
 We widened every pfet switch 1.8 times in a scratch copy of the array and ran the new testbench on it. The slow tail halves. C_7 reads 0.44 ns up and 0.46 ns down at tt and 1.02 ns and 0.90 ns at ss_cold, C_8m 0.33 ns and 0.74 ns, and the MSB settles to 0.1 LSB in 4.5 ns at tt and 8.3 ns at ss_cold instead of 7.8 ns and 14.0 ns. Up and down agree within 5 % at tt and 14 % at ss_cold, so switches that give each half the same time constant up and down at ss_cold (a pfet somewhat more than 1.8 times today's width) would remove the direction's part. They would not make the difference a single pole, since the halves' time constants still differ from channel to channel, and C_4 and C_r would keep an overshoot (0.55 ns by magnitude at tt, 0.23 ns on the signed error). The wider gates also load today's minimum drivers: C_8m's delay grew from 0.42 ns to 0.68 ns at tt and from 0.67 ns to 1.29 ns at ss_cold, so the drivers would have to grow with the switches.
+
+## Switch sizes chosen
+
+Near the end of a step, with 10 mV across the switch, a pfet_01v8 needs 5.1 times the width of a 4 µm nfet to conduct as well at tt, 6.0 times at ss_cold and 4.6 times at ff_hot, and with 0.4 V or more across the switch the nfet loses another 10 % to 35 % against the pfet. No ratio matches the two edges at every corner, so the switches are matched at ss_cold, where settling is slowest. Trials on the schematic with cdac_settle, as the worst up/down mismatch of the fitted tau among C_8 to C_r ("plate" is the worse top plate, "diff" their difference):
+
+| Trial (nfet / pfet in µm: C_8m, C_7, C_6, C_5, smallest) | ss_cold plate | ss_cold diff | tt plate | ff_hot plate | settle_ns at ss_cold |
+|---|---|---|---|---|---|
+| old sizes (4/8, 2/4, 1/2, 0.5/1, 0.42/0.84) | 98 % | 23 % | 137 % | 115 % | 13.06 |
+| every pfet 4 times its nfet | 83 % | 8 % | 46 % | | 6.65 |
+| every pfet 5 times its nfet | 48 % | 8 % | 46 % | 67 % | 5.49 |
+| every pfet 6.5 times its nfet | 122 % | 3 % | 154 % | | 5.63 |
+| 4/22.4, 2.2/11.9, 1.2/6, 0.67/3, 0.42/1.3 | 35 % | 12 % | 62 % | 101 % | 5.04 |
+| 4/24, 2.2/12.8, 1.2/6.4, 0.67/3.2, 0.42/1.3 | 16 % | 10 % | 58 % | 98 % | 4.62 |
+| 4/25, 2/11.6, 1/5, 0.5/2, 0.42/1.3 | 14 % | 5 % | | | 5.98 |
+| 4/25, 2/11.6, 1.2/6.2, 0.67/3, 0.42/1.3 (chosen) | 12 % | 4 % | 62 % | 93 % | 4.06 |
+
+Between these ratios a plate's fitted tau jumps, because a small overshoot crosses the fit's deep point (1/e^7 for C_8, 0.09 % of the step), and 13 % of error in the ratio makes the plate overshoot by 0.2 % to 0.5 %. The nfets of C_5 and C_6 were widened so that per unit of capacitance they conduct as C_8m's does at ss_cold, since held halves slower than the moving half make it overshoot (with the old C_5 and C_6 nfets the MSB took 5.98 ns instead of 4.06 ns at ss_cold). C_7 keeps its 2 µm nfet, with which its two directions agree within 4 % at ss_cold (9 % with 2.2 µm). The smallest switches take a 1.3 µm pfet, where C_4 and C_r settle alike at ss_cold. The plates of C_0 to C_3 step by 0.8 mV to 6 mV and overshoot by several percent on minimum switches, so their plate figures are no guide.
+
+The wider gates load the drivers. C_8m's channel now has output stages twice the minimum (dac_driver's out_n), which keeps its gate edge within 12 % of the old one. C_7 keeps the minimum driver and its gate edge is up to 19 % later at ff_hot.
+
+cdac_settle on the first drawn array (extracted, before and after the new sizes), tau of the difference up/down in ns:
+
+| Channel | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| C_8 | 0.95/0.95 → 0.50/0.50 | 1.96/1.94 → 0.86/0.86 | 0.62/0.62 → 0.36/0.36 |
+| C_8m | 0.98/0.98 → 0.49/0.49 | 2.03/2.03 → 0.71/0.71 | 0.64/0.64 → 0.36/0.36 |
+| C_7 | 1.58/1.29 → 0.60/0.60 | 3.01/2.55 → 0.90/0.93 | 1.02/0.85 → 0.42/0.42 |
+| C_6 | 1.57/1.41 → 0.49/0.51 | 2.94/2.76 → 0.87/0.87 | 1.03/0.93 → 0.32/0.33 |
+| C_5 | 1.59/1.50 → 0.52/0.52 | 2.72/2.64 → 0.96/0.96 | 1.04/0.98 → 0.32/0.33 |
+| C_4 | 0.63/0.61 → 0.71/0.71 | 1.47/1.45 → 1.59/1.58 | 0.36/0.35 → 0.46/0.47 |
+| C_r | 0.53/0.61 → 0.66/0.66 | 1.37/1.44 → 1.47/1.46 | 0.64/0.34 → 0.42/0.43 |
+| C_3 | 1.26/1.30 → 0.61/0.60 | 2.30/2.35 → 0.70/0.70 | 0.81/0.84 → 0.42/0.42 |
+| C_2 | 0.70/0.68 → 0.60/0.60 | 2.09/2.07 → 1.17/1.18 | 0.46/0.44 → 0.41/0.40 |
+| C_1 | 0.56/0.55 → 0.18/0.17 | 1.02/0.97 → 0.93/0.94 | 0.36/0.33 → 0.14/0.14 |
+| C_0 | 0.58/0.62 → 0.13/0.14 | 1.06/1.08 → 0.28/0.27 | 0.36/0.40 → 0.12/0.11 |
+
+The difference now agrees up and down within 3 % at ss_cold, 6 % at tt and 3 % at ff_hot (C_0, whose tau is 0.12 ns, 14 %). Each plate agrees within 10 % at ss_cold except C_8m (18 %), C_7 (13 %) and C_0 (14 %), and at tt and ff_hot, where the pfets are the stronger switch, the plates differ by up to 82 %. The MSB settles to 0.1 LSB in 4.7 ns at tt, 8.1 ns at ss_cold and 3.5 ns at ff_hot (11.1, 19.0 and 7.4 ns before), and the true and complement skew stays under 54 ps against 100 ps. convert8 at tt gives the same codes and draws 0.29 µA more. The switch gate width grows from 60 µm to 128 µm a side.
