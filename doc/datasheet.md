@@ -130,13 +130,13 @@ The converter draws 58.8 µA from vdd, vrefp and vrefn together at tt while conv
 | Block | Area (µm²) | Basis |
 |---|---|---|
 | Comparator core (preamp, StrongARM, SR latch, bias mirror) | 966 | drawn, 18.67 µm × 51.76 µm (doc/comparator_layout.png) |
-| Capacitor arrays, two sides of 1024 units of 1.5 µm × 1.5 µm | 17 000 | estimate: a 2.5 µm unit pitch with a ring of dummies and the top-plate routing |
-| Bottom-plate switches and DAC drivers | 600 | estimate |
-| Sampling gates and phase driver, with the gate's deep n-well | 400 | estimate |
+| Capacitor arrays with their bottom-plate switches, two sides | 30 612 | drawn, one side 135.57 µm × 112.90 µm (doc/cdac_layout.png): 34 × 34 units of 1.5 µm with the dummy ring, and the 20 switches |
+| Sampling gates, two | 314 | drawn, one gate 7.68 µm × 20.44 µm with its deep n-well |
+| DAC drivers and phase driver | 600 | estimate |
 | SAR logic | 10 800 | placed and routed by the flow at 30 % utilisation (CI, flow) |
-| Total | about 30 000 | estimate |
+| Total | about 43 300 | sum of the blocks, before the analog core is assembled |
 
-Only the comparator is drawn. The array, switches, gates and drivers are schematic, and their areas are estimates.
+The comparator core, the sampling gates and the array sides are drawn, and the areas above are their layouts' bounding boxes (`signoff run signoff/CONFIG.toml`, figure CELL.area_um2). The drivers are schematic and their area is an estimate. The sum leaves out the wiring between the blocks.
 
 ## Test-mode procedure
 
