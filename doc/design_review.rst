@@ -303,10 +303,15 @@ behavioural model and its benches.
      - CI had about five minutes of margin to 30 minutes, bounded by the
        three testmode runs, and the redundant frame adds a second
        whole-converter bench at every corner.
-     - Extraction of the arrays belongs to the next stage. The CI time
-       was measured: the model runs, now about 4 CPU minutes each, bound
-       it rather than testmode, so testmode stays one bench.
-     - The timed CI run on a clean clone: 26 minutes 5 seconds
+     - The CI time was measured: the model runs, then about 4 CPU
+       minutes each, bound it rather than testmode, so testmode stays one
+       bench. With the gate and arrays drawn, extraction keeps
+       capacitance only and needs no coupling threshold, since the
+       array's coupling capacitors add no node; the switches' fingers
+       raise a whole-converter run's CPU time by 27 %.
+     - convert8 at tt side by side before and after the gate and arrays
+       were drawn: 91.7 and 116.2 CPU s (doc/runs.md, "Simulation cost");
+       the timed CI run on a clean clone with the drawn gate and arrays
        (doc/runs.md, doc/notes/ci-time.md).
    * - R29
      - high
@@ -361,7 +366,8 @@ behavioural model and its benches.
        drawn: the standard-Vt gate reads 9589, 1033 and 542 Ohm at
        ss_cold, tt and ff_hot (extracted), and the 32-unit C6 gives
        20.40, 20.42 and 20.43 dB of SNDR (``signoff run
-       signoff/necsar.toml --only faults``, doc/runs.md).
+       signoff/necsar.toml --only faults``); both caught in the CI run
+       with the drawn gate and arrays (doc/runs.md).
    * - R33
      - medium
      - The current cut was sized from a 1.4 ns preamp pole, but preamp_pole

@@ -202,6 +202,18 @@ set deepRight [expr {$ringNR + 0.35 + 1.03}]
 set cellRight [expr {max($ringPR + 0.265, $deepRight + 0.4)}]
 set xOut [expr {$cellRight - 0.3}]
 
+# in on the even strips of a switch and its body switch's right strip, out on the odd
+# ones, each joined on metal2 to its column
+proc strips {device track yIn yOut} {
+    global xIn xOut
+    for {set j 0} {$j <= [param $device nf]} {incr j} {
+        via [col $device $j] [expr {$j % 2 ? $yOut : $yIn}] 1 2 v
+    }
+    via [col $track 1] $yIn 1 2 v
+    wire m2 $xIn $yIn [col $device [param $device nf]] $yIn
+    wire m2 [col $device 1] $yOut $xOut $yOut
+}
+
 # ---------------------------------------------------------------- pfet row
 set wTrack [param xnwell_track w]
 place xp $xP $yP
@@ -217,12 +229,7 @@ via $xSb $ySbBar 1 3
 # in on the even strips and the track's right strip, out on the odd strips
 set yInP [expr {[top xp] - $wTrack / 2.0}]
 set yOutP [expr {$yP - 0.4}]
-for {set j 0} {$j <= [param xp nf]} {incr j} {
-    via [col xp $j] [expr {$j % 2 ? $yOutP : $yInP}] 1 2 v
-}
-via [col xnwell_track 1] $yInP 1 2 v
-wire m2 $xIn $yInP [col xp [param xp nf]] $yInP
-wire m2 [col xp 1] $yOutP $xOut $yOutP
+strips xp xnwell_track $yInP $yOutP
 
 # track's left strip to the n-well tap
 rect m1 $ringPL [expr {$yInP - $wTrack / 2.0}] [col xnwell_track 0] [expr {$yInP + $wTrack / 2.0}]
@@ -247,12 +254,7 @@ via $xS $ySBottom 1 3
 
 set yInN [expr {[top xn] - $wBody / 2.0}]
 set yOutN [expr {$yN - 0.4}]
-for {set j 0} {$j <= [param xn nf]} {incr j} {
-    via [col xn $j] [expr {$j % 2 ? $yOutN : $yInN}] 1 2 v
-}
-via [col xpwell_track 1] $yInN 1 2 v
-wire m2 $xIn $yInN [col xn [param xn nf]] $yInN
-wire m2 [col xn 1] $yOutN $xOut $yOutN
+strips xn xpwell_track $yInN $yOutN
 
 rect m1 $ringNL [expr {$yInN - $wBody / 2.0}] [col xpwell_track 0] [expr {$yInN + $wBody / 2.0}]
 

@@ -14,65 +14,70 @@ The path stays symmetric from the sampling switches to the latch, so the transfe
 
 ## Results
 
-The comparator core is drawn in Magic and every bench that holds it simulates its extracted netlist (capacitance only). The rest of the converter is the schematic with junction areas and estimated wire loads. The SNDR and the spectral rows come from the behavioural model, model/necsar_model.sv, which takes its figures from block runs at the same corner (the array, the gate, the comparator) and wraps the RTL itself. The Source column says whether a figure comes from the model, the schematic or the extracted comparator, and the Run column the run that printed it. doc/datasheet.md has the full table, the timing, the area and the test-mode procedure.
+The comparator core, the two sampling gates and the two capacitor array sides are drawn in Magic, and every bench that holds them simulates their extracted netlists (capacitance only). The DAC drivers, the phase driver and the wiring between the blocks are the schematic with junction areas and estimated wire loads. The SNDR and the spectral rows come from the behavioural model, model/necsar_model.sv, which takes its figures from block runs at the same corner (the array, the gate, the comparator) and wraps the RTL itself. The Source column says whether a figure comes from the model, the schematic or the extracted layouts, and the Run column the run that printed it. "Extracted" below means the drawn comparator, gates and arrays extracted, with the drivers as schematic. doc/datasheet.md has the full table, the timing, the area and the test-mode procedure.
 
 | Parameter | ss_cold | tt | ff_hot | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| SNDR, -1 dBFS near 100 kHz at 1 MS/s (dB) | 60.69 | 60.56 | 60.50 | ≥ 56 | model | CI, model_sine |
-| SNDR in the redundant frame, as above (dB) | 60.71 | 60.55 | 60.46 | ≥ 56 (own row) | model | CI, model_sine |
-| SFDR with mismatch, worst of five seeds at tt (dBc) | | 72.5 | | ≥ 66 (stretch) | model | CI, model_sine |
-| HD2 below HD3 with mismatch, worst of five seeds at tt (dB) | | 18.6 | | ≥ 15 (stretch) | model | CI, model_sine |
-| Model codes against transistor codes, eight inputs (LSB) | 0 | 0 | 1 | ≤ 1 | model, extracted comparator | CI, model_agree |
-| Worst code distance from the least-squares line, eight inputs over ±0.7 V (LSB) | 0.40 | 0.46 | 0.45 | ≤ 3 | extracted comparator | CI, convert8 |
-| Fitted gain (codes per 1.5625 mV) | 1.018 | 1.022 | 1.027 | 0.995 to 1.035 | extracted comparator | CI, convert8 |
-| Redundant frame: worst code distance from the least-squares line, eight inputs (LSB) | 0.39 | 0.46 | 0.45 | ≤ 3 (own row) | extracted comparator | CI, convert8_redundant |
-| Redundant frame: fitted gain (codes per 1.5625 mV) | 1.018 | 1.022 | 1.027 | 0.995 to 1.035 (own row) | extracted comparator | CI, convert8_redundant |
-| Highest clock, default frame (MHz) | 40.0 | 40.0 | | | extracted comparator, routed logic | `make fmax` |
-| Highest clock, redundant frame (MHz) | 27.7 | 40.0 | | | extracted comparator, routed logic | `make fmax` |
-| Current from vdd, vrefp and vrefn while converting (µA) | | 58.8 | | ≤ 200 at tt | extracted comparator | CI, convert8 |
-| Forced flip against normal transition, worst of K = 8, 512, 1016 (LSB) | 0 | 0 | 0 | ≤ 1 | extracted comparator | CI, testmode |
+| SNDR, -1 dBFS near 100 kHz at 1 MS/s (dB) | 60.66 | 60.46 | 60.42 | ≥ 56 | model | CI, model_sine |
+| SNDR in the redundant frame, as above (dB) | 60.66 | 60.46 | 60.43 | ≥ 56 (own row) | model | CI, model_sine |
+| SFDR with mismatch, worst of five seeds at tt (dBc) | | 76.6 | | ≥ 66 (stretch) | model | CI, model_sine |
+| HD2 below HD3 with mismatch, worst of five seeds at tt (dB) | | 14.7 | | ≥ 15 (stretch, missed) | model | CI, model_sine |
+| Model codes against transistor codes, eight inputs (LSB) | 1 | 0 | 0 | ≤ 1 | model, extracted | CI, model_agree |
+| Worst code distance from the least-squares line, eight inputs over ±0.7 V (LSB) | 0.46 | 0.39 | 0.40 | ≤ 3 | extracted | CI, convert8 |
+| Fitted gain (codes per 1.5625 mV) | 1.017 | 1.021 | 1.025 | 0.995 to 1.035 | extracted | CI, convert8 |
+| Redundant frame: worst code distance from the least-squares line, eight inputs (LSB) | 0.46 | 0.39 | 0.40 | ≤ 3 (own row) | extracted | CI, convert8_redundant |
+| Redundant frame: fitted gain (codes per 1.5625 mV) | 1.017 | 1.021 | 1.025 | 0.995 to 1.035 (own row) | extracted | CI, convert8_redundant |
+| Highest clock, default frame (MHz) | 40.0 | 40.0 | | | extracted comparator, schematic gate and arrays, routed logic | `make fmax`, before the gate and arrays were drawn |
+| Highest clock, redundant frame (MHz) | 27.7 | 40.0 | | | extracted comparator, schematic gate and arrays, routed logic | `make fmax`, before the gate and arrays were drawn |
+| Current from vdd, vrefp and vrefn while converting (µA) | | 64.6 | | ≤ 200 at tt | extracted | CI, convert8 |
+| Forced flip against normal transition, worst of K = 8, 512, 1016 (LSB) | 0 | 0 | 0 | ≤ 1 | extracted | CI, testmode |
 | Preamp input-referred noise, .noise estimate (µV rms) | 110.6 | 134.5 | 156.1 | ≤ 300 | extracted | CI, noise (both configurations) |
 | Comparator offset sigma, 30 seeds, at -40 °C and 85 °C (mV) | | 3.07, 3.03 | | ≤ 5 | extracted | CI, offset |
 | Comparator decision at 1 mV after a large opposite decision (ns) | 1.51 | 1.17 | 1.06 | ≤ 20 at ss_cold | extracted | CI at ss_cold; `signoff sim` at tt and ff_hot |
 | Capacitance imbalance of the comparator's differential nets, worst pair (%) | | 0.66 | | ≤ 0.84 | extracted | CI, symmetry |
 | Comparator input charge, departure from a line over ±0.8 V (LSB) | -0.039 | 0.082 | 0.071 | 0.1 (review screen) | extracted | input_charge |
-| Sampling gate on-resistance, worst over 0.5 V to 1.3 V (Ω) | 431 | 295 | 217 | ≤ 1000 | schematic | CI, tgate_ron |
-| Gate injection, departure from a line over ±0.8 V (LSB) | -0.024 | -0.037 | 0.067 | | schematic | tgate_inject |
-| MSB half settling to 0.1 LSB (ns) | 13.98 | 7.77 | 4.89 | ≤ 30 (plan) | schematic | cdac_settle (model block run) |
-| Transistor sine, 64 codes: SNDR (dB) | 61.1 | 61.1 | 61.3 | | extracted comparator | `make sine-transistors` |
-| Transistor sine, 64 codes: HD3 (dBc) | -85.5 | -89.8 | -84.1 | | extracted comparator | `make sine-transistors` |
+| Sampling gate on-resistance, worst over 0.5 V to 1.3 V (Ω) | 460 | 305 | 221 | ≤ 1000 | extracted | CI, tgate_ron (both configurations) |
+| Gate injection, departure from a line over ±0.8 V (LSB) | -0.033 | -0.028 | 0.065 | | extracted | tgate_inject |
+| Array side: worst half weight against its unit count (LSB) | 0.0066 | 0.0081 | 0.0101 | ≤ 0.05 (own row) | extracted | CI, cdac_array |
+| Array side: top-plate wiring, share of the plate (%) | 0.33 | 0.40 | 0.50 | ≤ 1 (own row) | extracted | CI, cdac_array |
+| Top-plate attenuation a | 0.9867 | 0.9841 | 0.9805 | | extracted | CI, model_sine block run |
+| MSB half settling to 0.1 LSB (ns) | 8.57 | 4.64 | 3.14 | ≤ 30 (plan) | extracted | cdac_settle (model block run) |
+| Transistor sine, 64 codes: SNDR (dB) | 61.33 | 60.99 | | | extracted | `make sine-transistors` |
+| Transistor sine, 64 codes: HD3 (dBc) | -79.8 | -74.6 | | | extracted | `make sine-transistors` |
+| Transistor sine below the LSB: HD3 (dBc) | -83.0 | -78.8 | | -80 (aim) | extracted | `make sine-transistors` |
 | Logic bench on the model, failed checks | | 0 | | 0 | model and RTL | CI, logic_bench |
 | Outputs unknown after reset | | 0 | | 0 | RTL, Icarus | CI, reset_test |
-| Routed logic: violations, worst setup and hold slack (ns) | | 0, 1.65, 0.27 | | 0, ≥ 0, ≥ 0 | routed layout, four library corners, 5 % derate | CI, flow |
+| Routed logic: violations, worst setup and hold slack (ns) | | 0, 1.58, 0.23 | | 0, ≥ 0, ≥ 0 | routed layout, four library corners, 5 % derate | CI, flow |
 | Logic bench on the routed netlist, failed checks | | 0 | | 0 | routed netlist, the kit's cell models | CI, flow |
 
-"CI" is the `signoff run` of `.ci/run` on a clean clone, and the other runs are `signoff sim CONFIG BENCH --corner C` as doc/runs.md records them. The offset row is judged at the typical process corner at both temperature ends, with the row's own 30 fixed seeds, and the extracted core adds a systematic offset of 0.2 mV to 0.7 mV that moves every transition alike. The transistor sine has no device noise, so its SNDR is quantisation and distortion only. The comparator core measures 18.67 µm by 51.76 µm (966 µm², doc/comparator_layout.png). The full scale is 1.6 a Vpp, where a = C/(C + Cp) is the top-plate attenuation (0.9857, 0.9827 and 0.9786 at ss_cold, tt and ff_hot from the model's weights run, so 1.566 to 1.577 Vpp), about 2 % short of the specification's 1.6 Vpp, and ±0.78 V already clips at ff_hot. doc/runs.md gives the operating points, the test-mode brackets, the crossings, the mismatch runs and the CPU time of each bench.
+"CI" is the `signoff run` of `.ci/run` on a clean clone, and the other runs are `signoff sim CONFIG BENCH --corner C` as doc/runs.md records them. The offset row is judged at the typical process corner at both temperature ends, with the row's own 30 fixed seeds, and the extracted core adds a systematic offset of 0.2 mV to 0.7 mV that moves every transition alike. The transistor sine has no device noise, so its SNDR is quantisation and distortion only, and its reading below the LSB adds the plates' residue before the last decision to that decision's threshold (doc/notes/sine-hd3-drawn.md). The comparator core measures 18.67 µm by 51.76 µm (966 µm², doc/comparator_layout.png), a sampling gate 7.68 µm by 20.44 µm (157 µm²) and an array side 135.57 µm by 112.90 µm (15 306 µm², doc/cdac_layout.png). The full scale is 1.6 a Vpp, where a = C/(C + Cp) is the top-plate attenuation in the table, so 1.569 to 1.579 Vpp, about 2 % short of the specification's 1.6 Vpp. doc/runs.md gives the operating points, the test-mode brackets, the crossings, the mismatch runs and the CPU time of each bench.
 
 ## Using it
 
-Two commands do all the set-up and checking. `make convert` builds the logic library and the comparator layout, runs the eight-input conversion at the typical corner and prints its codes. `make test` runs what CI runs: the unit tests of the measurement scripts and the logic, then `signoff run` on every configuration in signoff/. signoff/necsar.toml holds the whole converter's rows, and signoff/comparator.toml the drawn comparator core with its DRC, LVS, extracted noise and symmetry rows.
+Two commands do all the set-up and checking. `make convert` builds the logic library and the layouts of the drawn blocks, runs the eight-input conversion at the typical corner and prints its codes. `make test` runs what CI runs: the unit tests of the measurement scripts and the logic, then `signoff run` on every configuration in signoff/. signoff/necsar.toml holds the whole converter's rows. signoff/comparator.toml, signoff/tgate.toml and signoff/cdac.toml hold the drawn comparator core, sampling gate and array side, each with its DRC, LVS and extraction and its rows on the block alone (extracted noise and symmetry, on-resistance, half weights and plate wiring).
 
-The benches that CI runs are these. The seconds are each run's wall time in the last CI run on 8 cores, summed over its runs at each corner (scripts/cpu_table.tcl, doc/runs.md). Under CI's full load they run about twice as long as alone.
+The benches that CI runs are these. The seconds are each run's wall time in the last CI run on 8 cores, summed over its runs at each corner (scripts/cpu_table.tcl, doc/runs.md). That run took 956 s and 1.47 CPU-hours in all.
 
 | Bench | Purpose | ss_cold | tt | ff_hot |
 |---|---|---|---|---|
-| convert8 | eight DC inputs over ±0.7 V through the whole converter: linearity, gain, current | 223 | 244 | 234 |
-| convert8_redundant | the same in the redundant frame | 183 | 173 | 194 |
-| testmode | forced-code flips against normal transitions for three codes | 972 | 942 | 973 |
-| noise | preamp input-referred noise, .noise estimate | 2 | 1 | 2 |
-| offset | comparator offset by bisection, 30 seeds at -40 °C and 85 °C | | 351, 279 | |
+| convert8 | eight DC inputs over ±0.7 V through the whole converter: linearity, gain, current | 124 | 119 | 123 |
+| convert8_redundant | the same in the redundant frame | 114 | 109 | 122 |
+| testmode | forced-code flips against normal transitions for three codes | 589 | 576 | 568 |
+| noise | preamp input-referred noise, .noise estimate | 0 | 0 | 1 |
+| offset | comparator offset by bisection, 30 seeds at -40 °C and 85 °C | | 284, 294 | |
 | decision | comparator decision at 1 mV | 3 | | |
-| tgate_ron | sampling gate on-resistance | 1 | 0 | 0 |
-| model_sine | block runs, then the model's 16384-code sine in both frames (tt with five seeds) | 112 | 613 | 107 |
-| model_agree | block runs, convert8 on transistors and on the model | 302 | 294 | 280 |
-| logic_bench, reset_test, flow | the SAR logic's bench, reset test and stock flow | | 14, 0, 243 | |
+| tgate_ron | sampling gate on-resistance (necsar and tgate configurations) | 7 | 7 | 1 |
+| cdac_array | half weights and plate wiring of one drawn array side (cdac configuration) | 7 | 8 | 2 |
+| model_sine | block runs, then the model's 16384-code sine in both frames (tt with five seeds) | 118 | 708 | 112 |
+| model_agree | block runs, convert8 on transistors and on the model | 227 | 224 | 221 |
+| logic_bench, reset_test, flow | the SAR logic's bench, reset test and stock flow | | 13, 0, 173 | |
 
 Longer runs are make targets whose results are recorded in doc/runs.md.
 
 | Target | Run |
 |---|---|
 | `make bench BENCH=decision CORNER=ss_cold` | one bench at one corner |
-| `make layout`, `make layout-plot` | the comparator core in build/layout/, and doc/comparator_layout.png |
+| `make layout`, `make layout-plot` | the comparator core, the sampling gate and the array side in build/layout/ (one script each in layout/), and doc/comparator_layout.png and doc/cdac_layout.png |
 | `make crossings` | the shortest bench of each block and convert8 at five crossings of the supply, temperature and process ranges (records/crossings.toml) |
 | `make mismatch` | the comparator offset at ss_cold and ff_hot, the latch alone and convert8 with five seeds (records/mismatch.toml) |
 | `make fullscale` | conversions at ±0.78 V and ±0.80 V at ff_hot |

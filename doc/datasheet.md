@@ -4,7 +4,7 @@ necsar is a 10-bit, 1 MS/s fully differential SAR ADC on SKY130 for the I or Q b
 
 The path is symmetric from the sampling gates to the latch. Every bit trial moves the two top plates by equal and opposite steps, so the comparator's input common mode stays at the sampled 0.9 V and the transfer is odd, which cancels the even harmonics.
 
-Every figure below names the run that printed it and says whether it comes from the behavioural model, the schematic or an extracted layout. The comparator core is drawn and extracted (capacitance only), and every transistor bench simulates that extraction. The rest of the converter is the schematic with junction areas and estimated wire loads. "CI" is `signoff run` on every configuration, as `.ci/run` does it on a clean clone.
+Every figure below names the run that printed it and says whether it comes from the behavioural model, the schematic or an extracted layout. The comparator core, the sampling gates and the capacitor array sides are drawn and extracted (capacitance only), and every transistor bench simulates those extractions. The DAC drivers, the phase driver and the wiring between the blocks are the schematic with junction areas and estimated wire loads. "Extracted" in the tables means the drawn blocks extracted with the drivers as schematic. "CI" is `signoff run` on every configuration, as `.ci/run` does it on a clean clone.
 
 ## Functions
 
@@ -86,44 +86,46 @@ Min and max are over the three corners and typ is tt, except for the two stretch
 
 | Parameter | Min | Typ | Max | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| SNDR, -1 dBFS near 100 kHz at 1 MS/s (dB) | 60.50 | 60.56 | 60.69 | ≥ 56 | model | CI, model_sine |
-| SNDR in the redundant frame, as above (dB) | 60.46 | 60.55 | 60.71 | ≥ 56 (own row) | model | CI, model_sine |
-| ENOB (bits) | 9.75 | 9.77 | 9.79 | | model | CI, model_sine |
-| SFDR with mismatch, five seeds at tt (dBc) | 72.5 | 75.1 | 78.9 | ≥ 66 (stretch) | model | CI, model_sine |
-| HD2 below HD3 with mismatch, five seeds at tt (dB) | 18.6 | 23.1 | 26.1 | ≥ 15 (stretch) | model | CI, model_sine |
-| Model codes against transistor codes, eight inputs (LSB) | 0 | 0 | 1 | ≤ 1 | model and extracted comparator | CI, model_agree |
-| Worst code distance from the least-squares line, eight inputs over ±0.7 V (LSB) | 0.40 | 0.46 | 0.46 | ≤ 3 | extracted comparator | CI, convert8 |
-| Gain (codes per 1.5625 mV) | 1.018 | 1.022 | 1.027 | 0.995 to 1.035 | extracted comparator | CI, convert8 |
-| Current from vdd, vrefp and vrefn, logic excluded (µA) | | 58.8 | | ≤ 200 at tt | extracted comparator | CI, convert8 |
-| Redundant frame: worst code distance from the least-squares line, eight inputs (LSB) | 0.39 | 0.46 | 0.46 | ≤ 3 (own row) | extracted comparator | CI, convert8_redundant |
-| Redundant frame: gain (codes per 1.5625 mV) | 1.018 | 1.022 | 1.027 | 0.995 to 1.035 (own row) | extracted comparator | CI, convert8_redundant |
-| Highest clock, default frame, tt and ss_cold (MHz) | 40.0 | 40.0 | | | extracted comparator and routed logic | `make fmax` |
-| Highest clock, redundant frame, ss_cold and tt (MHz) | 27.7 | 40.0 | | | extracted comparator and routed logic | `make fmax` |
-| Forced flip against normal transition, K = 8, 512, 1016 (LSB) | 0 | 0 | 0 | ≤ 1 | extracted comparator | CI, testmode |
-| Bracket ends that miss the transition or the flip, three codes | 0 | 0 | 0 | 0 | extracted comparator | CI, testmode |
+| SNDR, -1 dBFS near 100 kHz at 1 MS/s (dB) | 60.42 | 60.46 | 60.66 | ≥ 56 | model | CI, model_sine |
+| SNDR in the redundant frame, as above (dB) | 60.43 | 60.46 | 60.66 | ≥ 56 (own row) | model | CI, model_sine |
+| ENOB (bits) | 9.75 | 9.75 | 9.78 | | model | CI, model_sine |
+| SFDR with mismatch, five seeds at tt (dBc) | 76.6 | 77.0 | 79.6 | ≥ 66 (stretch) | model | CI, model_sine |
+| HD2 below HD3 with mismatch, five seeds at tt (dB) | 14.7 | 17.0 | 28.6 | ≥ 15 (stretch, missed) | model | CI, model_sine |
+| Model codes against transistor codes, eight inputs (LSB) | 0 | 0 | 1 | ≤ 1 | model and extracted | CI, model_agree |
+| Worst code distance from the least-squares line, eight inputs over ±0.7 V (LSB) | 0.39 | 0.39 | 0.46 | ≤ 3 | extracted | CI, convert8 |
+| Gain (codes per 1.5625 mV) | 1.017 | 1.021 | 1.025 | 0.995 to 1.035 | extracted | CI, convert8 |
+| Current from vdd, vrefp and vrefn, logic excluded (µA) | | 64.6 | | ≤ 200 at tt | extracted | CI, convert8 |
+| Redundant frame: worst code distance from the least-squares line, eight inputs (LSB) | 0.39 | 0.39 | 0.46 | ≤ 3 (own row) | extracted | CI, convert8_redundant |
+| Redundant frame: gain (codes per 1.5625 mV) | 1.017 | 1.021 | 1.025 | 0.995 to 1.035 (own row) | extracted | CI, convert8_redundant |
+| Highest clock, default frame, tt and ss_cold (MHz) | 40.0 | 40.0 | | | extracted comparator, schematic gate and arrays, routed logic | `make fmax`, before the gate and arrays were drawn |
+| Highest clock, redundant frame, ss_cold and tt (MHz) | 27.7 | 40.0 | | | extracted comparator, schematic gate and arrays, routed logic | `make fmax`, before the gate and arrays were drawn |
+| Forced flip against normal transition, K = 8, 512, 1016 (LSB) | 0 | 0 | 0 | ≤ 1 | extracted | CI, testmode |
+| Bracket ends that miss the transition or the flip, three codes | 0 | 0 | 0 | 0 | extracted | CI, testmode |
 | Preamp input-referred noise, .noise estimate (µV rms) | 110.6 | 134.5 | 156.1 | ≤ 300 | extracted | CI, noise |
 | Comparator offset sigma, 30 seeds, at -40 °C and 85 °C (mV) | | 3.07, 3.03 | | ≤ 5 | extracted | CI, offset |
 | Comparator decision at 1 mV overdrive (ns) | 1.06 | 1.17 | 1.51 | ≤ 20 at ss_cold | extracted | CI at ss_cold, `signoff sim` at tt and ff_hot |
 | Capacitance imbalance of the comparator's differential nets, worst pair (%) | | 0.66 | | ≤ 0.84 | extracted | CI, symmetry (comparator configuration) |
-| Sampling gate on-resistance, worst over 0.5 V to 1.3 V (Ω) | 217 | 295 | 431 | ≤ 1000 | schematic | CI, tgate_ron |
-| Top-plate attenuation a | 0.9786 | 0.9827 | 0.9857 | | schematic, extracted comparator | model_sine block run |
-| Full scale 1.6·a (Vpp differential) | 1.566 | 1.572 | 1.577 | 1.6 | schematic, extracted comparator | model_sine block run |
+| Sampling gate on-resistance, worst over 0.5 V to 1.3 V (Ω) | 221 | 305 | 460 | ≤ 1000 | extracted | CI, tgate_ron (both configurations) |
+| Array side: worst half weight against its unit count (LSB) | 0.0066 | 0.0081 | 0.0101 | ≤ 0.05 (own row) | extracted | CI, cdac_array |
+| Array side: top-plate wiring, share of the plate (%) | 0.33 | 0.40 | 0.50 | ≤ 1 (own row) | extracted | CI, cdac_array |
+| Top-plate attenuation a | 0.9805 | 0.9841 | 0.9867 | | extracted | CI, model_sine block run |
+| Full scale 1.6·a (Vpp differential) | 1.569 | 1.575 | 1.579 | 1.6 | extracted | CI, model_sine block run |
 | Logic bench on the model, failed checks | | 0 | | 0 | model and RTL | CI, logic_bench |
 | Logic bench on the routed netlist, failed checks | | 0 | | 0 | routed netlist | CI, flow |
 | Outputs unknown after reset | | 0 | | 0 | RTL, Icarus | CI, reset_test |
-| Routed logic: violations, setup and hold slack (ns) | | 0, 1.65, 0.27 | | 0, ≥ 0, ≥ 0 | routed layout | CI, flow |
+| Routed logic: violations, setup and hold slack (ns) | | 0, 1.58, 0.23 | | 0, ≥ 0, ≥ 0 | routed layout | CI, flow |
 
-The SNDR is the model's, with the comparator's noise taken from the .noise estimate (ngspice has no periodic noise analysis) and the array's kT/C noise from its measured capacitance. The model takes every figure from block runs that its bench makes at the same corner: the half weights, attenuation and plate capacitance from the array with its switches, open gates and comparator load driven differentially (benches/cdac_weights.sp), the on-resistance over 33 levels, the gate's slower tracking in its first 30 ns while its wells leave the rails and the array's bottom plates settle, the injection at nine levels, the comparator offset by bisection, the noise, the comparator's input charge, each DAC channel's settling in both directions and the preamp's own pole. Its codes agree with the transistors within one code on convert8's eight inputs at every corner. The HD3 of the model is set mostly by the comparator's input charge at tt (-77.1 dBc) and lies near -87 dBc at ss_cold and ff_hot. The HD2 lies between -97.0 and -100.3 dBc at tt over the five seeds, at least 18.6 dB below HD3. It comes from the comparator's offset, which shifts every threshold alike and gives the quantisation error of the sine an even part, and not from the two gates' injection, whose difference between the sides is a few µV (doc/notes/hd2-below-hd3.md). Where the sine's peaks fall between the codes sets it, so it moves by 10 dB or more with small changes of the model: before the model took the gate's tracking start, one seed read 14.1 dB, and with nominal devices at ss_cold and ff_hot, where HD3 is smaller, it reads only 5.6 and 14.9 dB. The stretch row is judged at tt and gates nothing.
+The SNDR is the model's, with the comparator's noise taken from the .noise estimate (ngspice has no periodic noise analysis) and the array's kT/C noise from its measured capacitance. The model takes every figure from block runs that its bench makes at the same corner: the half weights, attenuation and plate capacitance from the array with its switches, open gates and comparator load driven differentially (benches/cdac_weights.sp), the on-resistance over 33 levels, the gate's slower tracking in its first 30 ns while its wells leave the rails and the array's bottom plates settle, the injection at nine levels, the comparator offset by bisection, the noise, the comparator's input charge, each DAC channel's settling in both directions and the preamp's own pole. Its codes agree with the transistors within one code on convert8's eight inputs at every corner. The HD3 of the model is -79.2 dBc at tt and -82.9 and -83.0 dBc at ss_cold and ff_hot. At tt the gate's on-resistance over the input, its injection and the comparator's input charge each give about a third of it, and the transistor sine read below the LSB agrees within 0.4 dB (doc/notes/sine-hd3-drawn.md). The HD2 lies between -91.3 and -107.0 dBc at tt over the five seeds. It comes from the comparator's offset, which shifts every threshold alike and gives the quantisation error of the sine an even part, and not from the two gates' injection, whose difference between the sides is a few µV (doc/notes/hd2-below-hd3.md). Where the sine's peaks fall between the codes sets it, so it moves by 10 dB or more with small changes of the model: with the drawn gate and arrays one seed reads 14.7 dB and another 15.0 dB, while with nominal devices it reads 17.3, 20.8 and 20.3 dB at ss_cold, tt and ff_hot. The stretch row is judged at tt and gates nothing, and its miss is listed in signoff/pending.
 
 The routed logic is timed at four library corners of sky130_fd_sc_hd (ss at 1.6 V at -40 °C and 100 °C, ff at 1.95 V at -40 °C and 100 °C) with a 5 % derate, and the worst figures are given.
 
 ## Full scale
 
-With top-plate sampling and references 0.8 V apart, the array's steps are attenuated by a = C/(C + Cp) while the sampled input is not, so the full scale is 1.6·a Vpp differential. a is 0.9857 at ss_cold, 0.9827 at tt and 0.9786 at ff_hot, which gives 1.577, 1.572 and 1.566 Vpp. The gate's injection, which grows with the input, adds about 0.4 % more gain, so the fitted gain of convert8 is 1.018 to 1.027 codes per LSB and the usable range is slightly smaller again. The specification's 1.6 Vpp is therefore not met. ±0.78 V and ±0.80 V already clip at ff_hot (`make fullscale`). This shortfall is listed in signoff/pending.
+With top-plate sampling and references 0.8 V apart, the array's steps are attenuated by a = C/(C + Cp) while the sampled input is not, so the full scale is 1.6·a Vpp differential. With the drawn gate and arrays a is 0.9867 at ss_cold, 0.9841 at tt and 0.9805 at ff_hot, which gives 1.579, 1.575 and 1.569 Vpp. The extraction's coupling from the plate to the bottom plates outside the units (about 350 fF a side) acts as a slightly larger unit and counts in C, and the array's own wiring to vss is 0.33 % to 0.50 % of the plate. The gate's injection, which grows with the input, adds about 0.4 % more gain, so the fitted gain of convert8 is 1.017 to 1.025 codes per LSB and the usable range is slightly smaller again. The specification's 1.6 Vpp is therefore not met. Before the gate and arrays were drawn, ±0.78 V and ±0.80 V already clipped at ff_hot (`make fullscale`), which was not run again. This shortfall is listed in signoff/pending.
 
 ## Power and figure of merit
 
-The converter draws 58.8 µA from vdd, vrefp and vrefn together at tt while converting, the logic excluded (CI, convert8, extracted comparator), which is 106 µW at 1.8 V. With the model's ENOB of 9.77 at tt (model_sine, CI), the Walden figure of merit P / (2^ENOB · fs) is 121 fJ per conversion step, the logic excluded.
+The converter draws 64.6 µA from vdd, vrefp and vrefn together at tt while converting, the logic excluded (CI, convert8, extracted), which is 116 µW at 1.8 V. With the model's ENOB of 9.75 at tt (model_sine, CI), the Walden figure of merit P / (2^ENOB · fs) is 135 fJ per conversion step, the logic excluded. The schematic with estimated wire loads drew 58.8 µA. The drawn arrays' bottom plates carry more wiring than the estimate (882 fF on the largest half against 110 fF), so the references take 6.7 µA each instead of 3.9 µA, and the wider switches' gates take 0.2 µA more from vdd.
 
 ## Area
 
@@ -166,9 +168,14 @@ The drawn comparator core, from `make layout-plot`:
 
 ![Comparator layout](comparator_layout.png)
 
+One side of the capacitor array with its switches, from `make layout-plot`:
+
+![Array layout](cdac_layout.png)
+
 ## Limits of this datasheet
 
 - The full scale is 1.566 to 1.577 Vpp, short of the specification's 1.6 Vpp (signoff/pending).
 - The SNDR, SFDR and harmonics are the model's. The one whole-converter dynamic check on the transistors is 64 conversions of a sine (`make sine-transistors`, doc/runs.md), which has no device noise and whose harmonic bins hold the quantisation error of 64 codes.
 - Noise figures are .noise estimates.
-- Only the comparator core is drawn.
+- The comparator core, the sampling gates and the array sides are drawn. The DAC drivers and the phase driver are schematic, and the drawn blocks are not yet joined into one core, so the wiring between them is estimated.
+- The highest clocks come from `make fmax` before the gate and arrays were drawn.

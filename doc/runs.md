@@ -41,7 +41,7 @@ The StrongARM with its SR latch alone, `signoff sim records/mismatch.toml latch_
 
 ## Sampling gate
 
-The gate is an nfet_01v8_lvt of 16/0.15 in its own p-well and a pfet_01v8_lvt of 20/0.35, with both bodies switched to the input while it tracks (doc/notes/sine-hd3-ss-cold.md). tgate_ron sweeps the input from 0.5 V to 1.3 V in 25 mV steps with the gate closed, `signoff sim signoff/necsar.toml tgate_ron --corner C`.
+The figures of this section are the schematic's; the section on the drawn gate and array has the extracted ones. The gate is an nfet_01v8_lvt of 16/0.15 in its own p-well and a pfet_01v8_lvt of 20/0.35, with both bodies switched to the input while it tracks (doc/notes/sine-hd3-ss-cold.md). tgate_ron sweeps the input from 0.5 V to 1.3 V in 25 mV steps with the gate closed, `signoff sim signoff/necsar.toml tgate_ron --corner C`.
 
 | Figure | ss_cold | tt | ff_hot |
 |---|---|---|---|
@@ -71,7 +71,7 @@ The differential error is odd in the input, as the symmetric gate pair makes it,
 
 ## Capacitor DAC
 
-cdac_settle switches the MSB half of both sides through the real drivers.
+cdac_settle switches the MSB half of both sides through the real drivers. The figures below are the schematic's with wire loads, before the array was drawn and its switches widened; the section on the drawn gate and array has the present ones.
 
 | Figure | ss_cold | tt | ff_hot |
 |---|---|---|---|
@@ -218,7 +218,7 @@ The gate measures 7.68 µm by 20.44 µm (156.9 µm², LVS 6 devices and 6 ports,
 | On-resistance at 0.9 V, extracted (Ω) | 239.1 | 113.9 | 85.3 |
 | Open-gate capacitance on the top plate, extracted (fF) | 22.9 | 22.2 | 21.4 |
 
-The extraction adds about 4 fF on the plate, mostly 5.3 fF of coupling between the interleaved in and out strips.
+The extraction adds about 4 fF on the plate, mostly 5.3 fF of coupling between the interleaved in and out strips. tgate_inject on the drawn gate and arrays (`signoff sim signoff/necsar.toml tgate_inject input_charge --corner C`) gives an injection slope of 0.333, 0.477 and 0.573 % of the input and a departure from a line of -0.033, -0.028 and 0.065 LSB at ss_cold, tt and ff_hot (0.282, 0.407 and 0.504 % and -0.024, -0.037 and 0.067 LSB on the schematic), and the comparator's input charge departs from a line by -0.039, 0.082 and 0.071 LSB, as before.
 
 The array side measures 135.57 µm by 112.90 µm (15 306 µm²). It is a grid of 34 × 34 painted units of 1.5 µm (the kit's generator draws none under 2 µm), 1024 active and a ring of 132 dummies with both plates on vss, which LVS drops as shorted. Every half of two or more units sits in quads mirrored about both centre lines, so its centroid is the array's centre (the layout's log prints each half's offset, 0.000 µm), and the single units of C_0 and the fixed pair take the four centre places. The bottom-plate lines run on metal1 under the plates and under metal2 backplates, each tied to its own unit's bottom plate, which screen them from the metal4 top-plate strips and put the strips' fringe on the unit they leave (doc/notes/cdac-plate-wiring.md). The 20 switches stand in a column on the left. `signoff run signoff/cdac.toml` passes DRC, LVS (1064 devices and 25 ports) and extraction. cdac_array (benches/cdac_array.sp) drives one side alone at 100 kHz with its plate floating and reads each half's share of the plate against its unit count:
 
@@ -275,6 +275,25 @@ With the first gate the same run at ss_cold gave 59.48 dB of SNDR and -65.20 dBc
 | ss_cold | model without noise | 60.77 | 70.04 | -79.66 | -72.87 | 15 of 64, by one code |
 
 No code differs by more than one. The harmonic bins of 64 codes hold the quantisation error of the record, about -77 dBc a bin, so neither the transistors' HD3 nor the model's can be read below about -75 dBc from this record. Moving the sampling instant of the model without noise in steps of 1 ns over 4 ns moved its 64-point HD3 at tt between -70.7 and -80.5 dBc with every code still within one of the transistors'. The model's own 16384-point record puts HD3 at -76.6 dBc at tt and -86.2 dBc at ss_cold, and both stay below the stretch SFDR row's -66 dBc. The codes the model makes one lower than the transistors at tt outnumber those it makes one higher by 14 to 2, which is a shift of about 0.2 LSB between the two in this record, while convert8's eight DC codes agree exactly.
+
+### With the drawn gate and arrays
+
+The same runs with the drawn gate and arrays extracted (`make sine-transistors CORNER=tt` and `CORNER=ss_cold`, about 2040 CPU s each on a loaded machine, ff_hot not run). benches/sine64.sp now also reads each frame below the LSB: just before the last decision the plates' difference is the residue against that decision's threshold, the code with bit 0 set, so threshold plus residue in LSB is the input without the quantiser (fine.txt beside codes.txt). The LSB is taken at the plates without the attenuation, which scales the residue by about 2 % and puts under 0.02 LSB of error into any frame.
+
+| Corner | Run | sndr_db | sfdr_dbc | hd2_dbc | hd3_dbc | Codes that differ from the transistors' |
+|---|---|---|---|---|---|---|
+| tt | transistors, 64 codes | 60.99 | 69.44 | -73.06 | -74.64 | |
+| tt | transistors, below the LSB | 78.00 | 78.80 | -101.88 | -78.80 | |
+| tt | model, 64 codes | 59.88 | 69.13 | -81.01 | -74.16 | 39 of 64, worst 2 |
+| tt | model without noise, 64 codes | 60.40 | 70.04 | -75.03 | -76.10 | 40 of 64, by one code |
+| tt | model's own 16384 codes (model_sine) | 60.46 | 79.24 | -100.07 | -79.24 | |
+| ss_cold | transistors, 64 codes | 61.33 | 68.08 | -74.91 | -79.79 | |
+| ss_cold | transistors, below the LSB | 78.45 | 83.04 | -110.27 | -83.04 | |
+| ss_cold | model, 64 codes | 60.80 | 68.75 | -76.16 | -72.61 | 40 of 64, worst 2 |
+| ss_cold | model without noise, 64 codes | 60.78 | 70.45 | -72.05 | -75.70 | 39 of 64, by one code |
+| ss_cold | model's own 16384 codes (model_sine) | 60.66 | 82.94 | -100.28 | -82.94 | |
+
+Below the LSB the third harmonic lies at -78.8 dBc at tt and -83.0 dBc at ss_cold, within 0.5 dB of the model's own long record at both corners. It misses the -80 dBc aimed at tt by 1.2 dB, and doc/notes/sine-hd3-drawn.md splits it into its causes. The model's 64 codes now differ from the transistors' in about 40 of 64, alternating with the sine's slope: fitted against the transistors' values below the LSB, the model samples 3.2 ns earlier at both corners, and with its sine moved by 3.2 ns only 6 (tt) and 1 (ss_cold) codes differ. The cause of that shift was not found.
 
 ## Crossings of the ranges
 
@@ -381,12 +400,14 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | Fault | Patch | Row | What the faulty copy printed |
 |---|---|---|---|
 | fault_layout | pre_p_long_route.patch: pre_p routed round the upper pair row on metal4 | symmetry (comparator) | preamp pair 2.88 % against 0.84 %, with DRC and LVS still clean |
-| fault_circuit | tgate_standard_vt.patch: the gate's switch pair on standard-Vt devices | tgate_on_resistance (necsar) | 7996 Ω at ss_cold against 1000 Ω, where it bites; 961 Ω at tt and 521 Ω at ff_hot still pass |
-| fault_circuit_model | cdac_c6_units.patch: C6 typed with 32 units in the unit table of cells/cdac.tcl, and cdac.spice typed out again by the fault's build | sndr (necsar, model) | 20.39, 20.40 and 20.41 dB at ss_cold, tt and ff_hot against 56 dB in the CI run of the redundant frame (26.5 dB when the slip was in half a of C6 alone, before C_8 was split) |
+| fault_circuit | tgate_standard_vt.patch: the gate's switch pair on standard-Vt devices in cells/tgate.spice, which the fault's build draws into the layout as well | tgate_on_resistance (necsar) | with the gate drawn and extracted, 9589 Ω at ss_cold and 1033 Ω at tt against 1000 Ω; 542 Ω at ff_hot passes (7996, 961 and 521 Ω on the schematic before the gate was drawn) |
+| fault_gate_threshold | the same patch | tgate_on_resistance_extracted (tgate) | the same figures, from the gate's own configuration |
+| fault_circuit_model | cdac_c6_units.patch: C6 typed with 32 units in the unit table of cells/cdac.tcl; the fault's build (`make cdac layout`) types out cdac.spice and draws the array again, with the 64 freed places left as vss plates | sndr (necsar, model) | with the array drawn and extracted, 20.40, 20.42 and 20.43 dB at ss_cold, tt and ff_hot against 56 dB (20.39 to 20.41 dB on the schematic before) |
+| fault_layout_backplates | cdac_last_row_backplates.patch: the loop that draws the array's metal2 backplates stops one row short, so the last row's bottom-plate lines lie bare under the top-plate strips | cdac_weight_error (cdac) | 0.122 LSB at tt against 0.05 LSB, with DRC and LVS clean |
 | fault_logic_redundant | redundant_step.patch: the accumulator adds 8 instead of 16 for the C_r trial | logic_bench (necsar) | 1498 failed checks of 335438, all in groups with redundant frames |
 | fault_logic | testmode_wrong_bit.patch: the test-mode multiplexer steers C_j by bit j of the forced code instead of bit j + 1 | logic_bench (necsar) | 9895 failed checks of 137728 (9973 of 335427 with the redundant frame's bench); only K = 0 and the codes whose set bits run unbroken down from bit 9 keep their array state |
 
-The figures come from scratch copies of the project with the patch applied: `signoff sim signoff/necsar.toml tgate_ron --corner C`, `make layout` with `signoff extract` and scripts/symmetry.tcl, `signoff sim signoff/necsar.toml model_sine --corner tt,ss_cold,ff_hot --samples 0` after the fault's build (16384 codes; the 4096-code record of the first CI run with the model gave the same to 0.03 dB), and `tclsh scripts/logic_bench.tcl`. signoff's faults check caught all five in the CI run below.
+The figures come from scratch copies of the project with the patch applied: `signoff sim signoff/necsar.toml tgate_ron --corner C`, `make layout` with `signoff extract` and scripts/symmetry.tcl, `signoff sim signoff/necsar.toml model_sine --corner tt,ss_cold,ff_hot --samples 0` after the fault's build (16384 codes; the 4096-code record of the first CI run with the model gave the same to 0.03 dB), and `tclsh scripts/logic_bench.tcl`. The drawn path's figures come from `signoff run signoff/necsar.toml --only faults` and `signoff sim signoff/cdac.toml cdac_array --corner tt` on a copy with the layout patch. signoff's faults check caught every one in the CI run below.
 
 ## CPU time per bench at tt
 
@@ -473,37 +494,43 @@ The first Verilator build drew the same value from `$dist_normal` every time, an
 
 testmode, convert8 and convert8_redundant now take `.option klu bypass=1 reltol=5e-5` with `set xtrtol=14`. doc/notes/testmode-cpu.md gives where a frame's CPU time goes (72 % in the kit's device evaluation, 111 accepted and 33 rejected timepoints a clock cycle, about 4.3 step cuts a cycle at the bridges' edges) and the fifteen settings tried. Run side by side on a loaded machine, testmode took 0.745 of the CPU time of the old settings at ss_cold and 0.747 at ff_hot, and every code, bracket, transition and flip stayed the same at every corner, as did convert8's codes in both frames. The 450 CPU s a corner of the plan is not reached, and it stands in signoff/pending.
 
+### The drawn gate and arrays
+
+convert8 at tt, the tree before the gate and arrays were drawn against the tree with both extracted, run side by side on one core each (`signoff sim signoff/necsar.toml convert8 --corner tt`, user CPU time from /usr/bin/time): 91.7 CPU s before and 116.2 CPU s after, 1.27 times, or 11.0 and 14.0 CPU s per simulated µs. With capacitance only, the extraction adds no node to the array: each plate and bottom-plate net stays one node, and the array side's netlist holds 458 coupling capacitors (118 of them under 0.1 fF), which cost next to nothing. What costs is the devices. The switches are drawn as 92 fingers a side in place of the schematic's 40 devices, and the gate as 12 in place of 6, and the kit's device evaluation is most of a whole-converter run. No coupling threshold was set, since dropping the capacitors would save nothing measurable. Fewer, wider fingers in taller switch rows would take back part of it.
+
 ### CI
 
-`.ci/run` on a clean clone of f09bda0 with an empty HOME, on 8 cores with nothing else running, exited 0 after 1208 s of wall time. `make test` used 6060.6 s of user and 91.9 s of system CPU time (1.71 CPU-hours), which .ci/run prints from bash's `time`. The unit tests gave 253 passed, 0 failed. signoff/comparator.toml ended SIGNOFF PASS beside the converter, and signoff/necsar.toml ended SIGNOFF PASS after 975 s of spec check and 177 s of faults check, every planted fault caught. Both exceed the 15 minutes and 1.5 CPU-hours of the plan, so they stand in signoff/pending. The run before this stage took 1603 s and about 8100 CPU s.
+`.ci/run` on a clean clone of the commit with the drawn gate and arrays, with an empty HOME, on 8 cores with nothing else running, exited 0 after 956 s of wall time, with 5201 s of user and 82 s of system CPU time (1.47 CPU-hours) by /usr/bin/time around the whole of it. Nearly all of it was `make test` (956.3 s, as .ci/run prints it). The unit tests gave 254 passed, 0 failed. signoff/comparator.toml, signoff/tgate.toml and signoff/cdac.toml ran beside the converter and ended SIGNOFF PASS, and signoff/necsar.toml ended SIGNOFF PASS after 660 s of spec check and 252 s of faults check, every planted fault caught. That is within the 20 minutes and 2 CPU-hours of the drawn path, and 56 s over the 15 minutes of the simulation-cost stage, whose 1.5 CPU-hours it meets. A run of the commit before it, whose gate fault's patch no longer applied to the gate's schematic, took 945 s with every figure the same and the two gate faults in error.
 
-The table below is printed by `.ci/run` from that run's build folder (scripts/cpu_table.tcl). Its figures are each run's wall seconds, from its command file to its last log. ngspice's own timers give wall time too (doc/notes/ci-time.md), and every run is one thread, so a run's figure bounds its CPU time from above. The load of CI shows in them. testmode took 942 to 973 s a corner here, where the old settings took 507 to 528 CPU s by hand on a quieter machine. Part of that is time spent waiting for a core, since the table sums to 7059 s, more than the 6153 CPU s of the whole of `make test`, and part is a slower core under load.
-
-A second run on a clean clone of e990301, after a clean-up of the model's scripts with no change to any bench, exited 0 after 1237 s, with 5527 s of user and 99 s of system CPU time (1.56 CPU-hours), 254 unit tests passed and 0 failed, and both configurations SIGNOFF PASS (998 s of spec check and 187 s of faults). Its testmode took 977, 996 and 953 s at tt, ss_cold and ff_hot, and its table summed to 7075 s. The table below is the first run's.
+The table below is printed by `.ci/run` from that run's build folder (scripts/cpu_table.tcl). Its figures are each run's wall seconds, from its command file to its last log. ngspice's own timers give wall time too (doc/notes/ci-time.md), and every run is one thread, so a run's figure bounds its CPU time from above. testmode took 568 to 589 s a corner and convert8 119 to 124 s, against 942 to 973 s and 223 to 244 s in the CI runs of the simulation-cost stage before the gate and arrays were drawn, although the drawn devices make every whole-converter run 1.27 times as costly when the two trees are run side by side. Allowing for that, the machine ran these decks in CI about twice as fast as in those runs (2.1 times for testmode, 2.4 for convert8), so CI runs of different days are not comparable bench by bench, and the side-by-side figure above is the one to take.
 
 Generated by scripts/cpu_table.tcl from the build/signoff folder of that CI run: seconds of each run, from its command file to its last log, summed over the runs of each corner.
 
-
 | Configuration | Check | Bench | tt | ss_cold | ff_hot | tt_temp_-40 | tt_temp_85 | Total |
 |---|---|---|---|---|---|---|---|---|
-| comparator | spec | noise | 6 | 6 | 16 |  |  | 28 |
+| cdac | spec | cdac_array | 8 | 7 | 2 |  |  | 17 |
+| cdac | fault fault_layout_backplates | cdac_array | 1 | 2 | 2 |  |  | 5 |
+| comparator | spec | noise | 9 | 9 | 1 |  |  | 19 |
 | comparator | spec | symmetry | 0 |  |  |  |  | 0 |
 | comparator | fault fault_layout | symmetry | 0 |  |  |  |  | 0 |
-| necsar | spec | convert8 | 244 | 223 | 234 |  |  | 701 |
-| necsar | spec | convert8_redundant | 173 | 183 | 194 |  |  | 550 |
+| necsar | spec | convert8 | 119 | 124 | 123 |  |  | 366 |
+| necsar | spec | convert8_redundant | 109 | 114 | 122 |  |  | 345 |
 | necsar | spec | decision |  | 3 |  |  |  | 3 |
-| necsar | spec | flow | 243 |  |  |  |  | 243 |
-| necsar | spec | logic_bench | 14 |  |  |  |  | 14 |
-| necsar | spec | model_agree | 294 | 302 | 280 |  |  | 876 |
-| necsar | spec | model_sine | 613 (6 runs) | 112 | 107 |  |  | 832 |
-| necsar | spec | noise | 1 | 2 | 2 |  |  | 5 |
-| necsar | spec | offset |  |  |  | 351 (30 runs) | 279 (30 runs) | 630 |
+| necsar | spec | flow | 173 |  |  |  |  | 173 |
+| necsar | spec | logic_bench | 13 |  |  |  |  | 13 |
+| necsar | spec | model_agree | 224 | 227 | 221 |  |  | 672 |
+| necsar | spec | model_sine | 708 (6 runs) | 118 | 112 |  |  | 938 |
+| necsar | spec | noise | 0 | 0 | 1 |  |  | 1 |
+| necsar | spec | offset |  |  |  | 284 (30 runs) | 294 (30 runs) | 578 |
 | necsar | spec | reset_test | 0 |  |  |  |  | 0 |
-| necsar | spec | testmode | 942 | 972 | 973 |  |  | 2887 |
-| necsar | spec | tgate_ron | 0 | 1 | 0 |  |  | 1 |
-| necsar | fault fault_circuit | tgate_ron | 0 | 0 | 1 |  |  | 1 |
-| necsar | fault fault_circuit_model | model_sine | 87 | 87 | 87 |  |  | 261 |
-| necsar | fault fault_logic | logic_bench | 13 |  |  |  |  | 13 |
-| necsar | fault fault_logic_redundant | logic_bench | 14 |  |  |  |  | 14 |
-| all | | | | | | | | 7059 |
+| necsar | spec | testmode | 576 | 589 | 568 |  |  | 1733 |
+| necsar | spec | tgate_ron | 1 | 0 | 0 |  |  | 1 |
+| necsar | fault fault_circuit | tgate_ron | 0 | 0 | 0 |  |  | 0 |
+| necsar | fault fault_circuit_model | model_sine | 121 | 124 | 122 |  |  | 367 |
+| necsar | fault fault_logic | logic_bench | 16 |  |  |  |  | 16 |
+| necsar | fault fault_logic_redundant | logic_bench | 15 |  |  |  |  | 15 |
+| tgate | spec | tgate_ron | 6 | 7 | 1 |  |  | 14 |
+| tgate | fault fault_gate_threshold | tgate_ron | 0 | 0 | 1 |  |  | 1 |
+| all | | | | | | | | 5277 |
 
+The CI runs of the simulation-cost stage on clean clones of f09bda0 and e990301 took 1208 s (6153 CPU s) and 1237 s (5626 CPU s), with testmode at 942 to 996 s a corner (doc/notes/ci-time.md).

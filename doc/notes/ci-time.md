@@ -26,3 +26,5 @@ The simulation-cost stage set a budget of 15 minutes and 1.5 CPU-hours on 8 core
 testmode is now the whole bound: each corner took 942 to 973 s of wall time in that run, and the spec check 975 s. The other spec runs add up to about 4100 s, about 520 s on 8 cores, so the budget needs testmode near 650 s in CI, and testmode must stay one bench since its figure is locked. Both figures stand in signoff/pending.
 
 The per-bench table in doc/runs.md gives each run's wall seconds. ngspice has no CPU timer of its own here: its "analysis time" grew from 4.4 s to 11.4 s when a busy loop shared its core, with 5.7 s of user and system time, and `rusage cputime` prints nothing, and a `shell` line in a control block ran nothing in batch mode. The total CPU time of CI comes from bash's `time` around `make test` in .ci/run.
+
+With the sampling gate and the array sides drawn, extraction keeps capacitance only and adds no node, but the switches' fingers and the gate's make every whole-converter run 1.27 times as costly (convert8 at tt, the two trees side by side: 91.7 against 116.2 CPU s). CI on a clean clone then took 956 s of wall time and 5283 CPU s (1.47 CPU-hours), with testmode at 568 to 589 s a corner, which bounds the spec check at 660 s, and the faults check after it at 252 s. Those are within the drawn path's 20 minutes and 2 CPU-hours. The same benches ran about twice as fast in this run as in the simulation-cost stage's CI runs, so the 15 minutes of that stage, missed by 56 s, say little about the design. Fewer, wider fingers in the array's switch rows would take back part of the 27 %.
