@@ -85,6 +85,8 @@ xcomparator top_p top_n lclk ibias out outb vdd vss comparator
 * comparator loads
 xbuf_out out vss vss vdd vdd out_logic sky130_fd_sc_hd__buf_2
 xbuf_outb outb vss vss vdd vdd outb_logic sky130_fd_sc_hd__buf_2
+cw_top_p top_p vss 10f $ wire-load estimate, the plate's route to its gate and the comparator, as in necsar_core
+cw_top_n top_n vss 10f $ wire-load estimate, the plate's route to its gate and the comparator, as in necsar_core
 cw_out out vss 5f $ wire-load estimate, comparator to the logic bridge
 cw_outb outb vss 5f $ wire-load estimate, comparator to the logic bridge
 

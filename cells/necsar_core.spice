@@ -62,6 +62,10 @@ xbcmp cmp vss vss vddd vddd cmp_l sky130_fd_sc_hd__buf_2
 xbcmpb cmpb vss vss vddd vddd cmpb_l sky130_fd_sc_hd__buf_2
 
 * wire-load estimates between blocks
+* The plates' routes from each array's spine to its gate and the comparator's input are
+* about 100 um of metal4; the arrays' own top-plate wiring is in their extraction.
+cw_top_p top_p vss 10f
+cw_top_n top_n vss 10f
 cw_sample sample vss 5f
 cw_s s vss 10f
 cw_sb sb vss 10f
