@@ -207,7 +207,7 @@ The row's limit of 0.84 % comes from scratch copies of the offset bench at tt wi
 
 ## Drawn sampling gate and array
 
-layout/tgate.tcl and layout/cdac.tcl draw the sampling gate and one side of the array (`make layout`). Both read their sizes and counts from the schematics' own sources, cells/tgate.spice and the tables of cells/cdac.tcl. signoff/tgate.toml and signoff/cdac.toml are configurations of kind analog, each with its DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction (capacitance only) and rows on the block alone, and signoff/necsar.toml gives both their layout keys, so every bench of the converter and every block run of the model simulates their extractions. Both converter arrays are instances of the one drawn side.
+layout/tgate.tcl and layout/cdac.tcl draw the sampling gate and one side of the array (`make layout`). Both read their sizes and counts from the schematics' own sources, cells/tgate.spice and the tables of cells/cdac.tcl. signoff/tgate.toml and signoff/cdac.toml are configurations of kind analog, each with its DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction (capacitance only) and rows on the block alone, and signoff/necsar.toml gives both their layout keys, so every bench of the converter and every block run of the model simulates their extractions. Both converter arrays are instances of the one drawn side. The blocks are not yet joined into one drawn core, so each plate's route from its array to its gate and the comparator's input carries an estimate of 10 fF (about 100 µm of metal4) in cells/necsar_core.spice and in the weights bench that the model reads.
 
 The gate measures 7.68 µm by 20.44 µm (156.9 µm², LVS 6 devices and 6 ports, 46.9 fF of wiring). xn and xp are drawn in fingers of at most 5 µm (4 × 4 µm and 4 × 5 µm), because the kit's models are binned on the finger width and 2 µm fingers read 509 Ω at ss_cold (doc/notes/tgate-drawn-fingers.md). The nfet's p-well sits in a deep n-well whose ring is at vdd. tgate_ron, `signoff sim signoff/tgate.toml tgate_ron --corner C` and the same with `--schematic`:
 
@@ -293,7 +293,7 @@ The same runs with the drawn gate and arrays extracted (`make sine-transistors C
 | ss_cold | model without noise, 64 codes | 60.78 | 70.45 | -72.05 | -75.70 | 39 of 64, by one code |
 | ss_cold | model's own 16384 codes (model_sine) | 60.66 | 82.94 | -100.28 | -82.94 | |
 
-Below the LSB the third harmonic lies at -78.8 dBc at tt and -83.0 dBc at ss_cold, within 0.5 dB of the model's own long record at both corners. It misses the -80 dBc aimed at tt by 1.2 dB, and doc/notes/sine-hd3-drawn.md splits it into its causes. The model's 64 codes now differ from the transistors' in about 40 of 64, alternating with the sine's slope: fitted against the transistors' values below the LSB, the model samples 3.2 ns earlier at both corners, and with its sine moved by 3.2 ns only 6 (tt) and 1 (ss_cold) codes differ. The cause of that shift was not found.
+Below the LSB the third harmonic lies at -78.8 dBc at tt and -83.0 dBc at ss_cold, within 0.5 dB of the model's own long record at both corners. It misses the -80 dBc aimed at tt by 1.2 dB, and doc/notes/sine-hd3-drawn.md splits it into its causes. The model's 64 codes now differ from the transistors' in about 40 of 64, alternating with the sine's slope: fitted against the transistors' values below the LSB, the model samples 3.2 ns earlier at both corners, and with its sine moved by 3.2 ns only 6 (tt) and 1 (ss_cold) codes differ. The tree before the drawing, run again at tt on the same day (1695 CPU s), gives 36 of 64 with the same trend, so the shift is older than the drawing and not the drawn gate's (doc/notes/sine-hd3-drawn.md).
 
 ## Crossings of the ranges
 

@@ -19,4 +19,4 @@ At ss_cold the third harmonic lies below -80 dBc. At tt it is 1.2 dB above it. T
 
 At tt the three causes add about equally and in phase: each takes 2.5e-5 to 2.9e-5 of the fundamental (about -91 dBc) off the third harmonic's 1.05e-4 when it is removed, and what is left without them reads -89 dBc. At ss_cold the on-resistance's variation dominates, and the injection and input charge partly cancel it. So no single change reaches -80 dBc at tt with margin. What would remove them: a sampling switch whose gate follows the input (a bootstrapped gate) holds both the on-resistance and the injected charge constant over the range, which takes away the first two; the input charge is the comparator input pair's gate capacitance changing with the common mode of the residue, which a smaller pair or its neutralising devices sized for the drawn wiring would reduce. A wider gate lowers the on-resistance's variation but adds injection and plate capacitance, which the full scale cannot spare.
 
-The model and the transistors disagree on when the sine is sampled. The 64 codes of the model differ from the transistors' in 40 of 64 at tt and 39 at ss_cold, by one code, alternating with the sine's slope. A fit of the model's codes against the transistors' below-LSB values gives a sampling instant 3.2 ns earlier in the model at both corners, and moving the model's sine by 3.2 ns leaves 6 and 1 codes that differ. A pure delay does not change a spectrum's harmonics, and the eight DC inputs of model_agree do not see it. The record before the drawn gate and array had 16 of 64 codes differing and no such trend. The cause was not found in this step.
+The model and the transistors disagree on when the sine is sampled. The 64 codes of the model differ from the transistors' in 40 of 64 at tt and 39 at ss_cold, by one code, alternating with the sine's slope. A fit of the model's codes against the transistors' below-LSB values gives a sampling instant 3.2 ns earlier in the model at both corners, and moving the model's sine by 3.2 ns leaves 6 and 1 codes that differ. A pure delay does not change a spectrum's harmonics, and the eight DC inputs of model_agree do not see it. The shift is older than the drawing: the tree before it, run again at tt on the same day, gives 36 of 64 codes differing, and 15 and 14 with the model's sine moved by 1.6 and 3.2 ns. The earlier record of 16 of 64 was made with an earlier model. The model samples at the logic's edge of sample, while on the transistors the gate opens after the bridge, the buffer and the phase driver, and the plate's lag is the tracking time constant, so a delay of a few ns is expected. It was not measured apart in this step.
