@@ -20,13 +20,13 @@ The comparator core, the two sampling gates and the two capacitor array sides ar
 |---|---|---|---|---|---|---|
 | SNDR, -1 dBFS near 100 kHz at 1 MS/s (dB) | 60.66 | 60.46 | 60.42 | ≥ 56 | model | CI, model_sine |
 | SNDR in the redundant frame, as above (dB) | 60.66 | 60.46 | 60.43 | ≥ 56 (own row) | model | CI, model_sine |
-| SFDR with mismatch, worst of five seeds at tt (dBc) | | 76.6 | | ≥ 66 (stretch) | model | CI, model_sine |
-| HD2 below HD3 with mismatch, worst of five seeds at tt (dB) | | 14.7 | | ≥ 15 (stretch, missed) | model | CI, model_sine |
-| Model codes against transistor codes, eight inputs (LSB) | 1 | 0 | 0 | ≤ 1 | model, extracted | CI, model_agree |
-| Worst code distance from the least-squares line, eight inputs over ±0.7 V (LSB) | 0.46 | 0.39 | 0.40 | ≤ 3 | extracted | CI, convert8 |
-| Fitted gain (codes per 1.5625 mV) | 1.017 | 1.021 | 1.025 | 0.995 to 1.035 | extracted | CI, convert8 |
-| Redundant frame: worst code distance from the least-squares line, eight inputs (LSB) | 0.46 | 0.39 | 0.40 | ≤ 3 (own row) | extracted | CI, convert8_redundant |
-| Redundant frame: fitted gain (codes per 1.5625 mV) | 1.017 | 1.021 | 1.025 | 0.995 to 1.035 (own row) | extracted | CI, convert8_redundant |
+| SFDR with mismatch, worst of five seeds at tt (dBc) | | 76.9 | | ≥ 66 (stretch) | model | CI, model_sine |
+| HD2 below HD3 with mismatch, worst of five seeds at tt (dB) | | 13.5 | | ≥ 15 (stretch, missed) | model | CI, model_sine |
+| Model codes against transistor codes, eight inputs (LSB) | 0 | 1 | 0 | ≤ 1 | model, extracted | CI, model_agree |
+| Worst code distance from the least-squares line, eight inputs over ±0.7 V (LSB) | 0.42 | 0.58 | 0.31 | ≤ 3 | extracted | CI, convert8 |
+| Fitted gain (codes per 1.5625 mV) | 1.019 | 1.023 | 1.028 | 0.995 to 1.035 | extracted | CI, convert8 |
+| Redundant frame: worst code distance from the least-squares line, eight inputs (LSB) | 0.42 | 0.58 | 0.31 | ≤ 3 (own row) | extracted | CI, convert8_redundant |
+| Redundant frame: fitted gain (codes per 1.5625 mV) | 1.019 | 1.023 | 1.028 | 0.995 to 1.035 (own row) | extracted | CI, convert8_redundant |
 | Highest clock, default frame (MHz) | 40.0 | 40.0 | | | extracted comparator, schematic gate and arrays, routed logic | `make fmax`, before the gate and arrays were drawn |
 | Highest clock, redundant frame (MHz) | 27.7 | 40.0 | | | extracted comparator, schematic gate and arrays, routed logic | `make fmax`, before the gate and arrays were drawn |
 | Current from vdd, vrefp and vrefn while converting (µA) | | 64.6 | | ≤ 200 at tt | extracted | CI, convert8 |
@@ -40,37 +40,37 @@ The comparator core, the two sampling gates and the two capacitor array sides ar
 | Gate injection, departure from a line over ±0.8 V (LSB) | -0.033 | -0.028 | 0.065 | | extracted | tgate_inject |
 | Array side: worst half weight against its unit count (LSB) | 0.0066 | 0.0081 | 0.0101 | ≤ 0.05 (own row) | extracted | CI, cdac_array |
 | Array side: top-plate wiring, share of the plate (%) | 0.33 | 0.40 | 0.50 | ≤ 1 (own row) | extracted | CI, cdac_array |
-| Top-plate attenuation a | 0.9867 | 0.9841 | 0.9805 | | extracted | CI, model_sine block run |
+| Top-plate attenuation a | 0.9854 | 0.9825 | 0.9785 | | extracted | CI, model_sine block run |
 | MSB half settling to 0.1 LSB (ns) | 8.57 | 4.64 | 3.14 | ≤ 30 (plan) | extracted | cdac_settle (model block run) |
-| Transistor sine, 64 codes: SNDR (dB) | 61.33 | 60.99 | | | extracted | `make sine-transistors` |
-| Transistor sine, 64 codes: HD3 (dBc) | -79.8 | -74.6 | | | extracted | `make sine-transistors` |
-| Transistor sine below the LSB: HD3 (dBc) | -83.0 | -78.8 | | -80 (aim) | extracted | `make sine-transistors` |
+| Transistor sine, 64 codes: SNDR (dB) | 61.33 | 60.99 | | | extracted, before the plates' route estimate | `make sine-transistors` |
+| Transistor sine, 64 codes: HD3 (dBc) | -79.8 | -74.6 | | | extracted, before the plates' route estimate | `make sine-transistors` |
+| Transistor sine below the LSB: HD3 (dBc) | -83.0 | -78.8 | | -80 (aim) | extracted, before the plates' route estimate | `make sine-transistors` |
 | Logic bench on the model, failed checks | | 0 | | 0 | model and RTL | CI, logic_bench |
 | Outputs unknown after reset | | 0 | | 0 | RTL, Icarus | CI, reset_test |
 | Routed logic: violations, worst setup and hold slack (ns) | | 0, 1.58, 0.23 | | 0, ≥ 0, ≥ 0 | routed layout, four library corners, 5 % derate | CI, flow |
 | Logic bench on the routed netlist, failed checks | | 0 | | 0 | routed netlist, the kit's cell models | CI, flow |
 
-"CI" is the `signoff run` of `.ci/run` on a clean clone, and the other runs are `signoff sim CONFIG BENCH --corner C` as doc/runs.md records them. The offset row is judged at the typical process corner at both temperature ends, with the row's own 30 fixed seeds, and the extracted core adds a systematic offset of 0.2 mV to 0.7 mV that moves every transition alike. The transistor sine has no device noise, so its SNDR is quantisation and distortion only, and its reading below the LSB adds the plates' residue before the last decision to that decision's threshold (doc/notes/sine-hd3-drawn.md). The comparator core measures 18.67 µm by 51.76 µm (966 µm², doc/comparator_layout.png), a sampling gate 7.68 µm by 20.44 µm (157 µm²) and an array side 135.57 µm by 112.90 µm (15 306 µm², doc/cdac_layout.png). The full scale is 1.6 a Vpp, where a = C/(C + Cp) is the top-plate attenuation in the table, so 1.569 to 1.579 Vpp, about 2 % short of the specification's 1.6 Vpp. doc/runs.md gives the operating points, the test-mode brackets, the crossings, the mismatch runs and the CPU time of each bench.
+"CI" is the `signoff run` of `.ci/run` on a clean clone, and the other runs are `signoff sim CONFIG BENCH --corner C` as doc/runs.md records them. The offset row is judged at the typical process corner at both temperature ends, with the row's own 30 fixed seeds, and the extracted core adds a systematic offset of 0.2 mV to 0.7 mV that moves every transition alike. The transistor sine has no device noise, so its SNDR is quantisation and distortion only, and its reading below the LSB adds the plates' residue before the last decision to that decision's threshold (doc/notes/sine-hd3-drawn.md). The comparator core measures 18.67 µm by 51.76 µm (966 µm², doc/comparator_layout.png), a sampling gate 7.68 µm by 20.44 µm (157 µm²) and an array side 135.57 µm by 112.90 µm (15 306 µm², doc/cdac_layout.png). The full scale is 1.6 a Vpp, where a = C/(C + Cp) is the top-plate attenuation in the table, so 1.566 to 1.577 Vpp, about 2 % short of the specification's 1.6 Vpp. doc/runs.md gives the operating points, the test-mode brackets, the crossings, the mismatch runs and the CPU time of each bench.
 
 ## Using it
 
 Two commands do all the set-up and checking. `make convert` builds the logic library and the layouts of the drawn blocks, runs the eight-input conversion at the typical corner and prints its codes. `make test` runs what CI runs: the unit tests of the measurement scripts and the logic, then `signoff run` on every configuration in signoff/. signoff/necsar.toml holds the whole converter's rows. signoff/comparator.toml, signoff/tgate.toml and signoff/cdac.toml hold the drawn comparator core, sampling gate and array side, each with its DRC, LVS and extraction and its rows on the block alone (extracted noise and symmetry, on-resistance, half weights and plate wiring).
 
-The benches that CI runs are these. The seconds are each run's wall time in the last CI run on 8 cores, summed over its runs at each corner (scripts/cpu_table.tcl, doc/runs.md). That run took 956 s and 1.47 CPU-hours in all.
+The benches that CI runs are these. The seconds are each run's wall time in the last CI run on 8 cores, summed over its runs at each corner (scripts/cpu_table.tcl, doc/runs.md). That run took 1182 s and 1.90 CPU-hours in all, and a run the hour before, without the plates' 10 fF route estimate, 956 s and 1.47 CPU-hours, so this machine's speed varies by about 30 % between runs.
 
 | Bench | Purpose | ss_cold | tt | ff_hot |
 |---|---|---|---|---|
-| convert8 | eight DC inputs over ±0.7 V through the whole converter: linearity, gain, current | 124 | 119 | 123 |
-| convert8_redundant | the same in the redundant frame | 114 | 109 | 122 |
-| testmode | forced-code flips against normal transitions for three codes | 589 | 576 | 568 |
-| noise | preamp input-referred noise, .noise estimate | 0 | 0 | 1 |
-| offset | comparator offset by bisection, 30 seeds at -40 °C and 85 °C | | 284, 294 | |
+| convert8 | eight DC inputs over ±0.7 V through the whole converter: linearity, gain, current | 136 | 148 | 150 |
+| convert8_redundant | the same in the redundant frame | 149 | 130 | 145 |
+| testmode | forced-code flips against normal transitions for three codes | 891 | 832 | 851 |
+| noise | preamp input-referred noise, .noise estimate | 1 | 0 | 1 |
+| offset | comparator offset by bisection, 30 seeds at -40 °C and 85 °C | | 303, 296 | |
 | decision | comparator decision at 1 mV | 3 | | |
-| tgate_ron | sampling gate on-resistance (necsar and tgate configurations) | 7 | 7 | 1 |
-| cdac_array | half weights and plate wiring of one drawn array side (cdac configuration) | 7 | 8 | 2 |
-| model_sine | block runs, then the model's 16384-code sine in both frames (tt with five seeds) | 118 | 708 | 112 |
-| model_agree | block runs, convert8 on transistors and on the model | 227 | 224 | 221 |
-| logic_bench, reset_test, flow | the SAR logic's bench, reset test and stock flow | | 13, 0, 173 | |
+| tgate_ron | sampling gate on-resistance (necsar and tgate configurations) | 8 | 10 | 1 |
+| cdac_array | half weights and plate wiring of one drawn array side (cdac configuration) | 1 | 2 | 2 |
+| model_sine | block runs, then the model's 16384-code sine in both frames (tt with five seeds) | 152 | 900 | 142 |
+| model_agree | block runs, convert8 on transistors and on the model | 299 | 377 | 282 |
+| logic_bench, reset_test, flow | the SAR logic's bench, reset test and stock flow | | 16, 0, 199 | |
 
 Longer runs are make targets whose results are recorded in doc/runs.md.
 

@@ -89,14 +89,14 @@ Min and max are over the three corners and typ is tt, except for the two stretch
 | SNDR, -1 dBFS near 100 kHz at 1 MS/s (dB) | 60.42 | 60.46 | 60.66 | ≥ 56 | model | CI, model_sine |
 | SNDR in the redundant frame, as above (dB) | 60.43 | 60.46 | 60.66 | ≥ 56 (own row) | model | CI, model_sine |
 | ENOB (bits) | 9.75 | 9.75 | 9.78 | | model | CI, model_sine |
-| SFDR with mismatch, five seeds at tt (dBc) | 76.6 | 77.0 | 79.6 | ≥ 66 (stretch) | model | CI, model_sine |
-| HD2 below HD3 with mismatch, five seeds at tt (dB) | 14.7 | 17.0 | 28.6 | ≥ 15 (stretch, missed) | model | CI, model_sine |
-| Model codes against transistor codes, eight inputs (LSB) | 0 | 0 | 1 | ≤ 1 | model and extracted | CI, model_agree |
-| Worst code distance from the least-squares line, eight inputs over ±0.7 V (LSB) | 0.39 | 0.39 | 0.46 | ≤ 3 | extracted | CI, convert8 |
-| Gain (codes per 1.5625 mV) | 1.017 | 1.021 | 1.025 | 0.995 to 1.035 | extracted | CI, convert8 |
+| SFDR with mismatch, five seeds at tt (dBc) | 76.9 | 77.1 | 79.7 | ≥ 66 (stretch) | model | CI, model_sine |
+| HD2 below HD3 with mismatch, five seeds at tt (dB) | 13.5 | 16.8 | 29.7 | ≥ 15 (stretch, missed) | model | CI, model_sine |
+| Model codes against transistor codes, eight inputs (LSB) | 0 | 1 | 1 | ≤ 1 | model and extracted | CI, model_agree |
+| Worst code distance from the least-squares line, eight inputs over ±0.7 V (LSB) | 0.31 | 0.58 | 0.58 | ≤ 3 | extracted | CI, convert8 |
+| Gain (codes per 1.5625 mV) | 1.019 | 1.023 | 1.028 | 0.995 to 1.035 | extracted | CI, convert8 |
 | Current from vdd, vrefp and vrefn, logic excluded (µA) | | 64.6 | | ≤ 200 at tt | extracted | CI, convert8 |
-| Redundant frame: worst code distance from the least-squares line, eight inputs (LSB) | 0.39 | 0.39 | 0.46 | ≤ 3 (own row) | extracted | CI, convert8_redundant |
-| Redundant frame: gain (codes per 1.5625 mV) | 1.017 | 1.021 | 1.025 | 0.995 to 1.035 (own row) | extracted | CI, convert8_redundant |
+| Redundant frame: worst code distance from the least-squares line, eight inputs (LSB) | 0.31 | 0.58 | 0.58 | ≤ 3 (own row) | extracted | CI, convert8_redundant |
+| Redundant frame: gain (codes per 1.5625 mV) | 1.019 | 1.023 | 1.028 | 0.995 to 1.035 (own row) | extracted | CI, convert8_redundant |
 | Highest clock, default frame, tt and ss_cold (MHz) | 40.0 | 40.0 | | | extracted comparator, schematic gate and arrays, routed logic | `make fmax`, before the gate and arrays were drawn |
 | Highest clock, redundant frame, ss_cold and tt (MHz) | 27.7 | 40.0 | | | extracted comparator, schematic gate and arrays, routed logic | `make fmax`, before the gate and arrays were drawn |
 | Forced flip against normal transition, K = 8, 512, 1016 (LSB) | 0 | 0 | 0 | ≤ 1 | extracted | CI, testmode |
@@ -108,20 +108,20 @@ Min and max are over the three corners and typ is tt, except for the two stretch
 | Sampling gate on-resistance, worst over 0.5 V to 1.3 V (Ω) | 221 | 305 | 460 | ≤ 1000 | extracted | CI, tgate_ron (both configurations) |
 | Array side: worst half weight against its unit count (LSB) | 0.0066 | 0.0081 | 0.0101 | ≤ 0.05 (own row) | extracted | CI, cdac_array |
 | Array side: top-plate wiring, share of the plate (%) | 0.33 | 0.40 | 0.50 | ≤ 1 (own row) | extracted | CI, cdac_array |
-| Top-plate attenuation a | 0.9805 | 0.9841 | 0.9867 | | extracted | CI, model_sine block run |
-| Full scale 1.6·a (Vpp differential) | 1.569 | 1.575 | 1.579 | 1.6 | extracted | CI, model_sine block run |
+| Top-plate attenuation a | 0.9785 | 0.9825 | 0.9854 | | extracted | CI, model_sine block run |
+| Full scale 1.6·a (Vpp differential) | 1.566 | 1.572 | 1.577 | 1.6 | extracted | CI, model_sine block run |
 | Logic bench on the model, failed checks | | 0 | | 0 | model and RTL | CI, logic_bench |
 | Logic bench on the routed netlist, failed checks | | 0 | | 0 | routed netlist | CI, flow |
 | Outputs unknown after reset | | 0 | | 0 | RTL, Icarus | CI, reset_test |
 | Routed logic: violations, setup and hold slack (ns) | | 0, 1.58, 0.23 | | 0, ≥ 0, ≥ 0 | routed layout | CI, flow |
 
-The SNDR is the model's, with the comparator's noise taken from the .noise estimate (ngspice has no periodic noise analysis) and the array's kT/C noise from its measured capacitance. The model takes every figure from block runs that its bench makes at the same corner: the half weights, attenuation and plate capacitance from the array with its switches, open gates and comparator load driven differentially (benches/cdac_weights.sp), the on-resistance over 33 levels, the gate's slower tracking in its first 30 ns while its wells leave the rails and the array's bottom plates settle, the injection at nine levels, the comparator offset by bisection, the noise, the comparator's input charge, each DAC channel's settling in both directions and the preamp's own pole. Its codes agree with the transistors within one code on convert8's eight inputs at every corner. The HD3 of the model is -79.2 dBc at tt and -82.9 and -83.0 dBc at ss_cold and ff_hot. At tt the gate's on-resistance over the input, its injection and the comparator's input charge each give about a third of it, and the transistor sine read below the LSB agrees within 0.4 dB (doc/notes/sine-hd3-drawn.md). The HD2 lies between -91.3 and -107.0 dBc at tt over the five seeds. It comes from the comparator's offset, which shifts every threshold alike and gives the quantisation error of the sine an even part, and not from the two gates' injection, whose difference between the sides is a few µV (doc/notes/hd2-below-hd3.md). Where the sine's peaks fall between the codes sets it, so it moves by 10 dB or more with small changes of the model: with the drawn gate and arrays one seed reads 14.7 dB and another 15.0 dB, while with nominal devices it reads 17.3, 20.8 and 20.3 dB at ss_cold, tt and ff_hot. The stretch row is judged at tt and gates nothing, and its miss is listed in signoff/pending.
+The SNDR is the model's, with the comparator's noise taken from the .noise estimate (ngspice has no periodic noise analysis) and the array's kT/C noise from its measured capacitance. The model takes every figure from block runs that its bench makes at the same corner: the half weights, attenuation and plate capacitance from the array with its switches, open gates and comparator load driven differentially (benches/cdac_weights.sp), the on-resistance over 33 levels, the gate's slower tracking in its first 30 ns while its wells leave the rails and the array's bottom plates settle, the injection at nine levels, the comparator offset by bisection, the noise, the comparator's input charge, each DAC channel's settling in both directions and the preamp's own pole. Its codes agree with the transistors within one code on convert8's eight inputs at every corner. The HD3 of the model is -79.2 dBc at tt and -83.0 and -82.9 dBc at ss_cold and ff_hot. At tt the gate's on-resistance over the input, its injection and the comparator's input charge each give about a third of it, and the transistor sine read below the LSB agrees within 0.4 dB (doc/notes/sine-hd3-drawn.md). The HD2 lies between -90.4 and -108.1 dBc at tt over the five seeds. It comes from the comparator's offset, which shifts every threshold alike and gives the quantisation error of the sine an even part, and not from the two gates' injection, whose difference between the sides is a few µV (doc/notes/hd2-below-hd3.md). Where the sine's peaks fall between the codes sets it, so it moves by 10 dB or more with small changes of the model: with the drawn gate and arrays one seed reads 13.5 dB and another 15.0 dB, while with nominal devices it reads 17.4, 21.3 and 20.3 dB at ss_cold, tt and ff_hot. The stretch row is judged at tt and gates nothing, and its miss is listed in signoff/pending.
 
 The routed logic is timed at four library corners of sky130_fd_sc_hd (ss at 1.6 V at -40 °C and 100 °C, ff at 1.95 V at -40 °C and 100 °C) with a 5 % derate, and the worst figures are given.
 
 ## Full scale
 
-With top-plate sampling and references 0.8 V apart, the array's steps are attenuated by a = C/(C + Cp) while the sampled input is not, so the full scale is 1.6·a Vpp differential. With the drawn gate and arrays a is 0.9867 at ss_cold, 0.9841 at tt and 0.9805 at ff_hot, which gives 1.579, 1.575 and 1.569 Vpp. The extraction's coupling from the plate to the bottom plates outside the units (about 350 fF a side) acts as a slightly larger unit and counts in C, and the array's own wiring to vss is 0.33 % to 0.50 % of the plate. The gate's injection, which grows with the input, adds about 0.4 % more gain, so the fitted gain of convert8 is 1.017 to 1.025 codes per LSB and the usable range is slightly smaller again. The specification's 1.6 Vpp is therefore not met. Before the gate and arrays were drawn, ±0.78 V and ±0.80 V already clipped at ff_hot (`make fullscale`), which was not run again. This shortfall is listed in signoff/pending.
+With top-plate sampling and references 0.8 V apart, the array's steps are attenuated by a = C/(C + Cp) while the sampled input is not, so the full scale is 1.6·a Vpp differential. With the drawn gate and arrays a is 0.9854 at ss_cold, 0.9825 at tt and 0.9785 at ff_hot, which gives 1.577, 1.572 and 1.566 Vpp. The extraction's coupling from the plate to the bottom plates outside the units (about 350 fF a side) acts as a slightly larger unit and counts in C, the array's own wiring to vss is 0.33 % to 0.50 % of the plate, and each plate's route to its gate and the comparator is estimated at 10 fF until the blocks are joined. The gate's injection, which grows with the input, adds about 0.4 % more gain, so the fitted gain of convert8 is 1.019 to 1.028 codes per LSB and the usable range is slightly smaller again. The specification's 1.6 Vpp is therefore not met. Before the gate and arrays were drawn, ±0.78 V and ±0.80 V already clipped at ff_hot (`make fullscale`), which was not run again. This shortfall is listed in signoff/pending.
 
 ## Power and figure of merit
 

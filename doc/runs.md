@@ -228,7 +228,7 @@ The array side measures 135.57 µm by 112.90 µm (15 306 µm²). It is a grid of
 | Worst half a against its half b (LSB) | 0.0032 | 0.0040 | 0.0049 |
 | Plate wiring, share of the plate (%) | 0.327 | 0.403 | 0.502 |
 
-The first drawn side, with its strips over a vss plane, read 2.26 % of plate wiring at tt and 2.81 % at ff_hot, and convert8's gain 1.0501 at ff_hot against the row's 1.035 (doc/notes/cdac-plate-wiring.md). The planted layout fault (tests/faults/cdac_last_row_backplates.patch) leaves the last row without backplates; DRC and LVS pass, and cdac_weight_error reads 0.122 LSB at tt against its 0.05.
+The first drawn side, with its strips over a vss plane, read 2.26 % of plate wiring at tt and 2.81 % at ff_hot, and convert8's gain 1.0501 at ff_hot against the row's 1.035 (doc/notes/cdac-plate-wiring.md). The present side gives 1.0275 at ff_hot in CI. The planted layout fault (tests/faults/cdac_last_row_backplates.patch) leaves the last row without backplates; DRC and LVS pass, and cdac_weight_error reads 0.122 LSB at tt against its 0.05.
 
 The bottom-plate switches were widened so that a step settles alike up and down (review case R34, doc/notes/dac-settle-direction.md). cdac_settle on the extraction, `signoff sim signoff/necsar.toml cdac_settle --corner C`, time constant of the difference up and down (ns):
 
@@ -278,7 +278,7 @@ No code differs by more than one. The harmonic bins of 64 codes hold the quantis
 
 ### With the drawn gate and arrays
 
-The same runs with the drawn gate and arrays extracted (`make sine-transistors CORNER=tt` and `CORNER=ss_cold`, about 2040 CPU s each on a loaded machine, ff_hot not run). benches/sine64.sp now also reads each frame below the LSB: just before the last decision the plates' difference is the residue against that decision's threshold, the code with bit 0 set, so threshold plus residue in LSB is the input without the quantiser (fine.txt beside codes.txt). The LSB is taken at the plates without the attenuation, which scales the residue by about 2 % and puts under 0.02 LSB of error into any frame.
+The same runs with the drawn gate and arrays extracted (`make sine-transistors CORNER=tt` and `CORNER=ss_cold`, about 2040 CPU s each on a loaded machine, ff_hot not run). They were made before each plate's route to its gate and the comparator got its 10 fF estimate, which moves the attenuation by 0.17 % and nothing else. benches/sine64.sp now also reads each frame below the LSB: just before the last decision the plates' difference is the residue against that decision's threshold, the code with bit 0 set, so threshold plus residue in LSB is the input without the quantiser (fine.txt beside codes.txt). The LSB is taken at the plates without the attenuation, which scales the residue by about 2 % and puts under 0.02 LSB of error into any frame.
 
 | Corner | Run | sndr_db | sfdr_dbc | hd2_dbc | hd3_dbc | Codes that differ from the transistors' |
 |---|---|---|---|---|---|---|
@@ -500,37 +500,39 @@ convert8 at tt, the tree before the gate and arrays were drawn against the tree 
 
 ### CI
 
-`.ci/run` on a clean clone of the commit with the drawn gate and arrays, with an empty HOME, on 8 cores with nothing else running, exited 0 after 956 s of wall time, with 5201 s of user and 82 s of system CPU time (1.47 CPU-hours) by /usr/bin/time around the whole of it. Nearly all of it was `make test` (956.3 s, as .ci/run prints it). The unit tests gave 254 passed, 0 failed. signoff/comparator.toml, signoff/tgate.toml and signoff/cdac.toml ran beside the converter and ended SIGNOFF PASS, and signoff/necsar.toml ended SIGNOFF PASS after 660 s of spec check and 252 s of faults check, every planted fault caught. That is within the 20 minutes and 2 CPU-hours of the drawn path, and 56 s over the 15 minutes of the simulation-cost stage, whose 1.5 CPU-hours it meets. A run of the commit before it, whose gate fault's patch no longer applied to the gate's schematic, took 945 s with every figure the same and the two gate faults in error.
+`.ci/run` on a clean clone of the commit with the drawn gate and arrays and each plate's route estimate, with an empty HOME, on 8 cores with nothing else running, exited 0 after 1182 s of wall time, with 6761 s of user and 89 s of system CPU time (1.90 CPU-hours) by /usr/bin/time around the whole of it, nearly all of it `make test`. The unit tests gave 254 passed, 0 failed. signoff/comparator.toml, signoff/tgate.toml and signoff/cdac.toml ran beside the converter and ended SIGNOFF PASS, and signoff/necsar.toml ended SIGNOFF PASS after 893 s of spec check and 241 s of faults check, every planted fault caught. That is within the 20 minutes and 2 CPU-hours of the drawn path, with 18 s to spare, and over the 15 minutes and 1.5 CPU-hours of the simulation-cost stage.
 
-The table below is printed by `.ci/run` from that run's build folder (scripts/cpu_table.tcl). Its figures are each run's wall seconds, from its command file to its last log. ngspice's own timers give wall time too (doc/notes/ci-time.md), and every run is one thread, so a run's figure bounds its CPU time from above. testmode took 568 to 589 s a corner and convert8 119 to 124 s, against 942 to 973 s and 223 to 244 s in the CI runs of the simulation-cost stage before the gate and arrays were drawn, although the drawn devices make every whole-converter run 1.27 times as costly when the two trees are run side by side. Allowing for that, the machine ran these decks in CI about twice as fast as in those runs (2.1 times for testmode, 2.4 for convert8), so CI runs of different days are not comparable bench by bench, and the side-by-side figure above is the one to take.
+A run the hour before, of the same design without the plates' 10 fF route estimate, took 956 s and 5283 CPU s (1.47 CPU-hours), with testmode at 568 to 589 s a corner, against 832 to 891 s here. The route estimate moves no run's cost, and user CPU time grew by the same 30 % as the wall time, so this machine's cores ran about 30 % slower in the second run. A run before that, whose gate fault's patch no longer applied to the gate's schematic, took 945 s with every other figure the same.
+
+The table below is printed by `.ci/run` from the last run's build folder (scripts/cpu_table.tcl). Its figures are each run's wall seconds, from its command file to its last log. ngspice's own timers give wall time too (doc/notes/ci-time.md), and every run is one thread, so a run's figure bounds its CPU time from above. The CI runs of the simulation-cost stage, before the gate and arrays were drawn, had testmode at 942 to 996 s a corner and convert8 at 223 to 244 s, on a day when the machine was slower again. Runs of different days are therefore not comparable bench by bench, and the side-by-side figure above (1.27 times) is the one to take for the drawing's cost.
 
 Generated by scripts/cpu_table.tcl from the build/signoff folder of that CI run: seconds of each run, from its command file to its last log, summed over the runs of each corner.
 
 | Configuration | Check | Bench | tt | ss_cold | ff_hot | tt_temp_-40 | tt_temp_85 | Total |
 |---|---|---|---|---|---|---|---|---|
-| cdac | spec | cdac_array | 8 | 7 | 2 |  |  | 17 |
-| cdac | fault fault_layout_backplates | cdac_array | 1 | 2 | 2 |  |  | 5 |
-| comparator | spec | noise | 9 | 9 | 1 |  |  | 19 |
-| comparator | spec | symmetry | 0 |  |  |  |  | 0 |
+| cdac | spec | cdac_array | 2 | 1 | 2 |  |  | 5 |
+| cdac | fault fault_layout_backplates | cdac_array | 2 | 1 | 2 |  |  | 5 |
+| comparator | spec | noise | 9 | 7 | 1 |  |  | 17 |
+| comparator | spec | symmetry | 1 |  |  |  |  | 1 |
 | comparator | fault fault_layout | symmetry | 0 |  |  |  |  | 0 |
-| necsar | spec | convert8 | 119 | 124 | 123 |  |  | 366 |
-| necsar | spec | convert8_redundant | 109 | 114 | 122 |  |  | 345 |
+| necsar | spec | convert8 | 148 | 136 | 150 |  |  | 434 |
+| necsar | spec | convert8_redundant | 130 | 149 | 145 |  |  | 424 |
 | necsar | spec | decision |  | 3 |  |  |  | 3 |
-| necsar | spec | flow | 173 |  |  |  |  | 173 |
-| necsar | spec | logic_bench | 13 |  |  |  |  | 13 |
-| necsar | spec | model_agree | 224 | 227 | 221 |  |  | 672 |
-| necsar | spec | model_sine | 708 (6 runs) | 118 | 112 |  |  | 938 |
-| necsar | spec | noise | 0 | 0 | 1 |  |  | 1 |
-| necsar | spec | offset |  |  |  | 284 (30 runs) | 294 (30 runs) | 578 |
+| necsar | spec | flow | 199 |  |  |  |  | 199 |
+| necsar | spec | logic_bench | 16 |  |  |  |  | 16 |
+| necsar | spec | model_agree | 377 | 299 | 282 |  |  | 958 |
+| necsar | spec | model_sine | 900 (6 runs) | 152 | 142 |  |  | 1194 |
+| necsar | spec | noise | 0 | 1 | 1 |  |  | 2 |
+| necsar | spec | offset |  |  |  | 303 (30 runs) | 296 (30 runs) | 599 |
 | necsar | spec | reset_test | 0 |  |  |  |  | 0 |
-| necsar | spec | testmode | 576 | 589 | 568 |  |  | 1733 |
+| necsar | spec | testmode | 832 | 891 | 851 |  |  | 2574 |
 | necsar | spec | tgate_ron | 1 | 0 | 0 |  |  | 1 |
-| necsar | fault fault_circuit | tgate_ron | 0 | 0 | 0 |  |  | 0 |
-| necsar | fault fault_circuit_model | model_sine | 121 | 124 | 122 |  |  | 367 |
-| necsar | fault fault_logic | logic_bench | 16 |  |  |  |  | 16 |
-| necsar | fault fault_logic_redundant | logic_bench | 15 |  |  |  |  | 15 |
-| tgate | spec | tgate_ron | 6 | 7 | 1 |  |  | 14 |
-| tgate | fault fault_gate_threshold | tgate_ron | 0 | 0 | 1 |  |  | 1 |
-| all | | | | | | | | 5277 |
+| necsar | fault fault_circuit | tgate_ron | 1 | 1 | 0 |  |  | 2 |
+| necsar | fault fault_circuit_model | model_sine | 123 | 124 | 111 |  |  | 358 |
+| necsar | fault fault_logic | logic_bench | 12 |  |  |  |  | 12 |
+| necsar | fault fault_logic_redundant | logic_bench | 12 |  |  |  |  | 12 |
+| tgate | spec | tgate_ron | 9 | 8 | 1 |  |  | 18 |
+| tgate | fault fault_gate_threshold | tgate_ron | 1 | 1 | 1 |  |  | 3 |
+| all | | | | | | | | 6837 |
 
-The CI runs of the simulation-cost stage on clean clones of f09bda0 and e990301 took 1208 s (6153 CPU s) and 1237 s (5626 CPU s), with testmode at 942 to 996 s a corner (doc/notes/ci-time.md).
+The CI runs of the simulation-cost stage on clean clones of f09bda0 and e990301 took 1208 s (6153 CPU s) and 1237 s (5626 CPU s) (doc/notes/ci-time.md).

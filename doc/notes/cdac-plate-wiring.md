@@ -19,6 +19,6 @@ The shield has to lie between the top route and the bottom-plate lines, but it n
 | slits of 0.86 µm | 0.47 / 0.59 | 0.011 / 0.013 | 0.003 / 0.003 |
 | slits of 0.58 µm (built) | 0.40 / 0.50 | 0.008 / 0.010 | 0.004 / 0.005 |
 
-The plate's wiring to vss fell from 134 fF to 24 fF, and convert8 reads 1.0255 at ff_hot. The price is on the bottom plates: the largest half carries 882 fF of wiring instead of 698 fF, and the MSB settles in 8.57 ns at ss_cold instead of 8.09 ns, far inside the 33 ns of a trial. Narrower slits between the rows' backplates save a few fF of top wiring for tens of fF on the bottom plates. Of the 24 fF left, the spine takes about 8.5 fF and the first and last rows about 3 fF each, where they face the dummy ring at vss.
+The plate's wiring to vss fell from 134 fF to 24 fF, and convert8 reads 1.0255 at ff_hot (1.0275 once each plate's route to the gate and the comparator was estimated at 10 fF). The price is on the bottom plates: the largest half carries 882 fF of wiring instead of 698 fF, and the MSB settles in 8.57 ns at ss_cold instead of 8.09 ns, far inside the 33 ns of a trial. Narrower slits between the rows' backplates save a few fF of top wiring for tens of fF on the bottom plates. Of the 24 fF left, the spine takes about 8.5 fF and the first and last rows about 3 fF each, where they face the dummy ring at vss.
 
 The array's rows cdac_weight_error and cdac_plate_wiring (signoff/cdac.toml) hold the side to this. A slip that leaves the backplates out under one row lays its lines bare under the strips, and cdac_weight_error reads 0.122 LSB at tt against its 0.05.
