@@ -121,7 +121,7 @@ The routed logic is timed at four library corners of sky130_fd_sc_hd (ss at 1.6 
 
 ## Full scale
 
-With top-plate sampling and references 0.8 V apart, the array's steps are attenuated by a = C/(C + Cp) while the sampled input is not, so the full scale is 1.6·a Vpp differential. With the drawn gate and arrays a is 0.9854 at ss_cold, 0.9825 at tt and 0.9785 at ff_hot, which gives 1.577, 1.572 and 1.566 Vpp. The extraction's coupling from the plate to the bottom plates outside the units (about 350 fF a side) acts as a slightly larger unit and counts in C, the array's own wiring to vss is 0.33 % to 0.50 % of the plate, and each plate's route to its gate and the comparator is estimated at 10 fF until the blocks are joined. The gate's injection, which grows with the input, adds about 0.4 % more gain, so the fitted gain of convert8 is 1.019 to 1.028 codes per LSB and the usable range is slightly smaller again. The specification's 1.6 Vpp is therefore not met. Before the gate and arrays were drawn, ±0.78 V and ±0.80 V already clipped at ff_hot (`make fullscale`), which was not run again. This shortfall is listed in signoff/pending.
+With top-plate sampling and references 0.8 V apart, the array's steps are attenuated by a = C/(C + Cp) while the sampled input is not, so the full scale is 1.6·a Vpp differential. With the drawn gate and arrays a is 0.9854 at ss_cold, 0.9825 at tt and 0.9785 at ff_hot, which gives 1.577, 1.572 and 1.566 Vpp. The extraction's coupling from the plate to the bottom plates outside the units (about 350 fF a side) acts as a slightly larger unit and counts in C, the array's own wiring to vss is 0.33 % to 0.50 % of the plate, and each plate's route to its gate and the comparator is estimated at 10 fF until the blocks are joined. The gate's injection, which grows with the input, adds about 0.4 % more gain, so the fitted gain of convert8 is 1.019 to 1.028 codes per LSB and the usable range is slightly smaller again. The specification's 1.6 Vpp is therefore not met. ±0.78 V and ±0.80 V already clip at ff_hot with the drawn gate and arrays (`make fullscale`). This shortfall is listed in signoff/pending.
 
 ## Power and figure of merit
 

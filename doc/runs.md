@@ -340,7 +340,7 @@ The first run of the crossings, before the comparator was drawn and with the fir
 |---|---|---|---|---|
 | Code | 0 | 0 | 1023 | 1023 |
 
-The run was made first on the schematic with the first gate, then again (`make fullscale`) with the extracted comparator and the body-switched gate, and both gave these codes. All four inputs saturate, which is the listed full-scale shortfall (1.6·a Vpp, here about 1.557 Vpp, against the specification's 1.6 Vpp). Codes clip at 0 and 1023 with no wrap.
+The run was made first on the schematic with the first gate, then again (`make fullscale`) with the extracted comparator and the body-switched gate, and last with the drawn gate and arrays extracted (129 CPU s; convert8's gain at ff_hot is 1.0275 with them too), and all three gave these codes. All four inputs saturate, which is the listed full-scale shortfall (1.6·a Vpp, here about 1.557 Vpp, against the specification's 1.6 Vpp). Codes clip at 0 and 1023 with no wrap.
 
 ## Behavioural model
 
