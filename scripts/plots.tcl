@@ -131,7 +131,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set command [list signoff sim signoff/necsar.toml convert8 --corner tt --out [file join $out convert8]]
         plots::run $command
         plots::codes [file join $out convert8 spec convert8 tt codes.txt] doc/convert8_codes.png \
-            "necsar on transistors at tt, extracted comparator\n[join $command]"
+            "necsar on transistors at tt, extracted comparator, gates and arrays\n[join $command]"
     } message]} {
         puts stderr "plots: $message"
         exit 1
