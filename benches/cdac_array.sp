@@ -56,7 +56,9 @@ xdut top vrefp vrefn ga0 ga1 ga2 ga3 ga4 ga5 ga6 ga7 ga8 ga9
 set num_threads=1
 set frequency = 1e5
 
-* unit counts of the halves by channel, channel 8 is C_8m and 9 is C_r
+* Unit counts of the halves by channel, channel 8 is C_8m and 9 is C_r. They are the
+* design's binary weights, typed here rather than read from cells/cdac.tcl, so that a
+* slip in that table shows as a weight error.
 let units = vector(10)
 let units[0] = 1
 let units[1] = 2

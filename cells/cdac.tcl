@@ -59,7 +59,6 @@ set out [open $path w]
 puts $out "* cdac: one side of the capacitor array, typed out by cells/cdac.tcl"
 puts $out ".subckt cdac $ports"
 
-
 puts $out ""
 puts $out "* fixed units"
 puts $out "xfixed_p top vrefp sky130_fd_pr__cap_mim_m3_1 w=$unit_um l=$unit_um ; unit, brings the side to 1024"
