@@ -56,21 +56,21 @@ The comparator core, the two sampling gates and the two capacitor array sides ar
 
 Two commands do all the set-up and checking. `make convert` builds the logic library and the layouts of the drawn blocks, runs the eight-input conversion at the typical corner and prints its codes. `make test` runs what CI runs: the unit tests of the measurement scripts and the logic, then `signoff run` on every configuration in signoff/. signoff/necsar.toml holds the whole converter's rows. signoff/comparator.toml, signoff/tgate.toml and signoff/cdac.toml hold the drawn comparator core, sampling gate and array side, each with its DRC, LVS and extraction and its rows on the block alone (extracted noise and symmetry, on-resistance, half weights and plate wiring).
 
-The benches that CI runs are these. The seconds are each run's wall time in the last CI run on 8 cores, summed over its runs at each corner (scripts/cpu_table.tcl, doc/runs.md). That run took 950 s and 1.52 CPU-hours in all. A run of the same design twenty minutes before took 1182 s and 1.90 CPU-hours, so this machine's speed varies by about 30 % between runs.
+The benches that CI runs are these. The seconds are each run's wall time in the last CI run on 8 cores, summed over its runs at each corner (scripts/cpu_table.tcl, doc/runs.md). That run took 992 s and 1.58 CPU-hours in all. Runs of the same design took 950 s and 1182 s (1.90 CPU-hours), so this machine's speed varies by about 30 % between runs.
 
 | Bench | Purpose | ss_cold | tt | ff_hot |
 |---|---|---|---|---|
-| convert8 | eight DC inputs over ±0.7 V through the whole converter: linearity, gain, current | 111 | 118 | 113 |
-| convert8_redundant | the same in the redundant frame | 120 | 112 | 113 |
-| testmode | forced-code flips against normal transitions for three codes | 632 | 635 | 619 |
-| noise | preamp input-referred noise, .noise estimate | 0 | 0 | 1 |
-| offset | comparator offset by bisection, 30 seeds at -40 °C and 85 °C | | 273, 257 | |
+| convert8 | eight DC inputs over ±0.7 V through the whole converter: linearity, gain, current | 109 | 139 | 132 |
+| convert8_redundant | the same in the redundant frame | 138 | 123 | 131 |
+| testmode | forced-code flips against normal transitions for three codes | 650 | 597 | 674 |
+| noise | preamp input-referred noise, .noise estimate | 1 | 1 | 0 |
+| offset | comparator offset by bisection, 30 seeds at -40 °C and 85 °C | | 272, 269 | |
 | decision | comparator decision at 1 mV | 3 | | |
-| tgate_ron | sampling gate on-resistance (necsar and tgate configurations) | 0 | 0 | 7 |
-| cdac_array | half weights and plate wiring of one drawn array side (cdac configuration) | 11 | 12 | 2 |
-| model_sine | block runs, then the model's 16384-code sine in both frames (tt with five seeds) | 113 | 760 | 110 |
-| model_agree | block runs, convert8 on transistors and on the model | 263 | 255 | 235 |
-| logic_bench, reset_test, flow | the SAR logic's bench, reset test and stock flow | | 12, 0, 180 | |
+| tgate_ron | sampling gate on-resistance (necsar and tgate configurations) | 7 | 6 | 2 |
+| cdac_array | half weights and plate wiring of one drawn array side (cdac configuration) | 7 | 8 | 2 |
+| model_sine | block runs, then the model's 16384-code sine in both frames (tt with five seeds) | 124 | 778 | 116 |
+| model_agree | block runs, convert8 on transistors and on the model | 276 | 263 | 258 |
+| logic_bench, reset_test, flow | the SAR logic's bench, reset test and stock flow | | 13, 1, 188 | |
 
 Longer runs are make targets whose results are recorded in doc/runs.md.
 

@@ -27,4 +27,4 @@ testmode is now the whole bound: each corner took 942 to 973 s of wall time in t
 
 The per-bench table in doc/runs.md gives each run's wall seconds. ngspice has no CPU timer of its own here: its "analysis time" grew from 4.4 s to 11.4 s when a busy loop shared its core, with 5.7 s of user and system time, and `rusage cputime` prints nothing, and a `shell` line in a control block ran nothing in batch mode. The total CPU time of CI comes from bash's `time` around `make test` in .ci/run.
 
-With the sampling gate and the array sides drawn, extraction keeps capacitance only and adds no node, but the switches' fingers and the gate's make every whole-converter run 1.27 times as costly (convert8 at tt, the two trees side by side: 91.7 against 116.2 CPU s). CI on a clean clone then took 956 s of wall time and 5283 CPU s (1.47 CPU-hours), with testmode at 568 to 589 s a corner, which bounds the spec check at 660 s, and the faults check after it at 252 s. An hour later, with each plate's route estimated at 10 fF and nothing else changed, it took 1182 s and 6850 CPU s (1.90 CPU-hours), with testmode at 832 to 891 s, because the machine's cores ran 30 % slower (user CPU time grew as much as the wall time). A last run of the same design, after records and plots only, took 950 s and 5479 CPU s with testmode at 619 to 635 s. All three are within the drawn path's 20 minutes and 2 CPU-hours, the slow one with 18 s to spare, and all three miss the 15 minutes of the simulation-cost stage. A machine this variable makes the budget a figure of the day as much as of the design, so the side-by-side rate is the figure to watch. Fewer, wider fingers in the array's switch rows would take back part of the 27 %.
+With the sampling gate and the array sides drawn, extraction keeps capacitance only and adds no node, but the switches' fingers and the gate's make every whole-converter run 1.27 times as costly (convert8 at tt, the two trees side by side: 91.7 against 116.2 CPU s). CI on a clean clone then took 956 s of wall time and 5283 CPU s (1.47 CPU-hours), with testmode at 568 to 589 s a corner, which bounds the spec check at 660 s, and the faults check after it at 252 s. An hour later, with each plate's route estimated at 10 fF and nothing else changed, it took 1182 s and 6850 CPU s (1.90 CPU-hours), with testmode at 832 to 891 s, because the machine's cores ran 30 % slower (user CPU time grew as much as the wall time). Two last runs of the same design, after records, plots and a comment only, took 950 s and 5479 CPU s with testmode at 619 to 635 s, and 992 s and 5694 CPU s with testmode at 597 to 674 s. All four are within the drawn path's 20 minutes and 2 CPU-hours, the slow one with 18 s to spare, and all three miss the 15 minutes of the simulation-cost stage. A machine this variable makes the budget a figure of the day as much as of the design, so the side-by-side rate is the figure to watch. Fewer, wider fingers in the array's switch rows would take back part of the 27 %.
